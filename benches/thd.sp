@@ -1,0 +1,34 @@
+Diam THD at 3 dB and 1.6 Vpp differential output, with its logic
+* 0.566 V differential peak at 3 dB gives 0.8 V differential peak out
+.param vsup={vdd} vsup_start={vdd} vsup_ac=0 ftone=1k vin_peak=0.5663
+.include circuits/diam_core.spice
+.include benches/include/fixture.inc
+.include benches/include/diam_ctrl.inc
+
+Vclk clk_host 0 pulse(0 {vsup} 2u 2n 2n 160n 325.5n 24)
+Rclk clk_host clk 50
+Cclk clk 0 20f
+Vrst rst_n 0 pwl(0 0 5u 0 5.01u {vsup})
+Vtm tm 0 0
+Vgain0 gain0 0 0
+Vgain1 gain1 0 0
+Vgain2 gain2 0 0
+
+* tone from 0.2 ms; the envelope settles within its attack time, the FFT takes 2.5 to 4.5 ms
+Vtone_amp tone_amp 0 pwl(0 0 0.2m 0 0.21m {vin_peak})
+
+.control
+tran 1u 4.5m 0 1u
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+wrdata thd.txt vin vout
+echo "ftone = 1000" > thd_windows.txt
+echo "start = 2.5e-3" >> thd_windows.txt
+echo "stop = 4.5e-3" >> thd_windows.txt
+* load current, each output, modulator load only
+meas tran load_p_peak max i(vload_p) from=2.5m to=4.5m
+meas tran load_n_peak max i(vload_n) from=2.5m to=4.5m
+let load_ua = 1e6 * max(load_p_peak, load_n_peak)
+echo "load_peak_ua = $&load_ua"
+.endc
+.end

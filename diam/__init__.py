@@ -1,0 +1,1 @@
+"""Diam preamplifier: measurements and model."""

@@ -1,0 +1,228 @@
+import math
+
+import numpy as np
+import pytest
+
+from diam import measure
+
+
+FREQUENCY = 1000.0
+
+
+def tone(amplitude, phase=0.0, offset=0.0, points=4000, periods=2, harmonics=()):
+    time = np.linspace(0, periods / FREQUENCY, points, endpoint=False)
+    signal = offset + amplitude * np.sin(2 * math.pi * FREQUENCY * time + phase)
+    for order, level in harmonics:
+        signal = signal + level * amplitude * np.sin(2 * math.pi * order * FREQUENCY * time)
+    return time, signal
+
+
+def write_pairs(path, time, *signals):
+    with open(path, "w") as handle:
+        for index, value in enumerate(time):
+            handle.write(" ".join(f"{value:.9e} {signal[index]:.9e}" for signal in signals) + "\n")
+
+
+# sine fit
+
+def test_sine_fit_recovers_amplitude_phase_offset():
+    time, signal = tone(0.3, phase=0.7, offset=0.81)
+    amplitude, phase, offset = measure.sine_fit(time, signal, FREQUENCY)
+    assert amplitude == pytest.approx(0.3, rel=1e-6)
+    assert phase == pytest.approx(0.7, abs=1e-6)
+    assert offset == pytest.approx(0.81, abs=1e-9)
+
+
+def test_gain_of_known_ratio():
+    time, vin = tone(0.02)
+    _, vout = tone(0.02 * 10 ** (15 / 20))
+    assert measure.gain_db(time, vin, vout, FREQUENCY) == pytest.approx(15.0, abs=1e-6)
+
+
+def test_gain_catches_factor_of_two():
+    time, vin = tone(0.02)
+    _, vout = tone(0.04 * 10 ** (3 / 20))
+    assert measure.gain_db(time, vin, vout, FREQUENCY) == pytest.approx(3.0 + 6.0206, abs=1e-3)
+
+
+def test_inverted_output_fails():
+    time, vin = tone(0.02)
+    _, vout = tone(0.02, phase=math.pi)
+    with pytest.raises(measure.MeasureError, match="not in phase"):
+        measure.gain_db(time, vin, vout, FREQUENCY)
+
+
+def test_gain_ignores_offset_and_small_delay():
+    time, vin = tone(0.01, offset=0.25)
+    _, vout = tone(0.01 * 2, phase=-0.05, offset=0.8)
+    assert measure.gain_db(time, vin, vout, FREQUENCY) == pytest.approx(6.0206, abs=1e-4)
+
+
+# harmonic distortion
+
+def test_thd_of_known_third_harmonic():
+    time, signal = tone(0.8, harmonics=[(3, 10 ** (-62 / 20))])
+    assert measure.thd_db(time, signal, FREQUENCY) == pytest.approx(-62.0, abs=0.05)
+
+
+def test_thd_sums_harmonics():
+    time, signal = tone(0.8, harmonics=[(2, 10 ** (-70 / 20)), (3, 10 ** (-70 / 20))])
+    assert measure.thd_db(time, signal, FREQUENCY) == pytest.approx(-70 + 10 * math.log10(2), abs=0.05)
+
+
+def test_thd_on_nonuniform_time_with_extra_tail():
+    time, signal = tone(0.5, periods=3, points=9000, harmonics=[(2, 0.01)])
+    keep = np.sort(np.random.default_rng(7).choice(len(time), 6000, replace=False))
+    time, signal = time[keep], signal[keep]
+    assert measure.thd_db(time, signal, FREQUENCY) == pytest.approx(-40.0, abs=0.3)
+
+
+def test_thd_needs_a_period():
+    time, signal = tone(0.5, periods=0.5, points=500)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, signal, FREQUENCY)
+
+
+# worst of several
+
+def test_worst_in_both_orders():
+    assert measure.worst([0.1, -0.2]) == -0.2
+    assert measure.worst([-0.2, 0.1]) == -0.2
+    assert measure.worst([0.05, 0.3, -0.1]) == 0.3
+    assert measure.worst([-0.1, 0.3, 0.05]) == 0.3
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# settling after a mode change
+
+def settling(final_db, start_db, tau):
+    time = np.linspace(0, 3e-3, 12001)
+    vin = 0.01 * np.sin(2 * math.pi * FREQUENCY * time)
+    gain_db = final_db + (start_db - final_db) * np.exp(-time / tau)
+    return time, vin, vin * 10 ** (gain_db / 20)
+
+
+def test_settle_error_from_below():
+    time, vin, vout = settling(3.0, 2.0, 0.3e-3)
+    error = measure.settle_error_db(time, vin, vout, FREQUENCY, 0.2e-3, 3e-3)
+    assert 0.12 < error < 0.18
+
+
+def test_settle_error_from_above_is_positive_too():
+    time, vin, vout = settling(3.0, 4.0, 0.3e-3)
+    error = measure.settle_error_db(time, vin, vout, FREQUENCY, 0.2e-3, 3e-3)
+    assert 0.12 < error < 0.18
+
+
+def test_settled_gain_gives_small_error():
+    time, vin, vout = settling(3.0, 3.0, 0.3e-3)
+    assert measure.settle_error_db(time, vin, vout, FREQUENCY, 0.2e-3, 3e-3) < 1e-6
+
+
+# files
+
+def test_read_columns(tmp_path):
+    time, signal = tone(0.1)
+    write_pairs(tmp_path / "wave.txt", time, signal, 2 * signal)
+    read_time, (first, second) = measure.read_columns(tmp_path / "wave.txt", 2)
+    assert np.allclose(read_time, time)
+    assert np.allclose(second, 2 * first, atol=1e-8)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such waveform file"):
+        measure.read_columns(tmp_path / "absent.txt", 2)
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "wave.txt").write_text("0 0.1 0 0.2\n1e-6 nonsense 1e-6 0.2\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_columns(tmp_path / "wave.txt", 2)
+
+
+def test_wrong_column_count_fails(tmp_path):
+    time, signal = tone(0.1)
+    write_pairs(tmp_path / "wave.txt", time, signal)
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_columns(tmp_path / "wave.txt", 2)
+
+
+def test_window_outside_record_fails():
+    time, signal = tone(0.1)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.window(time, [signal], 1e-3, 3e-3)
+
+
+def test_chain_post_prints_worst_error(tmp_path, monkeypatch, capsys):
+    segments, inputs, outputs = [], [], []
+    lines = [f"ftone = {FREQUENCY}"]
+    errors = [0.02, -0.11, 0.05, 0.0, 0.03]
+    for index, nominal in enumerate(measure.NOMINAL_DB):
+        time, vin = tone(0.01, periods=1, points=1000)
+        segments.append(time + index * 1e-3)
+        inputs.append(vin)
+        outputs.append(vin * 10 ** ((nominal + errors[index]) / 20))
+        lines += [f"start{index} = {index * 1e-3}", f"stop{index} = {(index + 1) * 1e-3}"]
+    write_pairs(tmp_path / "chain.txt", np.concatenate(segments), np.concatenate(inputs),
+                np.concatenate(outputs))
+    (tmp_path / "chain_windows.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "chain"]) == 0
+    assert "gain_err_db = -0.1100" in capsys.readouterr().out
+
+
+def test_chain_post_without_waveform_fails(tmp_path, monkeypatch):
+    (tmp_path / "chain_windows.txt").write_text("ftone = 1000\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "chain"]) == 1
+
+
+# start-up
+
+def test_settle_time_is_last_entry_into_band():
+    time = np.arange(10.0)
+    inside = np.array([1, 1, 0, 0, 1, 0, 1, 1, 1, 1], dtype=bool)
+    assert measure.settle_time(time, [inside]) == 6.0
+    assert measure.settle_time(time, [inside, np.ones(10, dtype=bool)]) == 6.0
+
+
+def test_settle_time_none_when_it_ends_outside():
+    time = np.arange(5.0)
+    assert measure.settle_time(time, [np.array([1, 1, 1, 1, 0], dtype=bool)]) is None
+
+
+def power_up_record(tmp_path, final_out, x_level=0.7):
+    time = np.linspace(0, 2.5e-3, 2501)
+    rise = 1 - np.exp(-time / 0.2e-3)
+    vdd = np.full_like(time, 1.8)
+    vicm = np.full_like(time, 0.25)
+    columns = [final_out * rise + 0.005, final_out * rise - 0.005, vicm.copy(), vicm.copy(), vicm,
+               x_level * rise, x_level * rise, 0.45 * rise, 0.45 * rise, vdd]
+    write_pairs(tmp_path / "power_up.txt", time, *columns)
+
+
+def test_power_up_settles(tmp_path, monkeypatch, capsys):
+    power_up_record(tmp_path, 0.81)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "power_up"]) == 0
+    settle = float(capsys.readouterr().out.split("settle_us = ")[1])
+    # 20 mV of 0.81 V: t = 0.2 ms * ln(0.81 / 0.02)
+    assert settle == pytest.approx(1e3 * 0.2 * math.log(0.81 / 0.02), abs=2)
+
+
+def test_power_up_latched_output_is_not_settled(tmp_path, monkeypatch, capsys):
+    power_up_record(tmp_path, 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "power_up"]) == 0
+    assert "settle_us = 2500.0" in capsys.readouterr().out
+
+
+def test_power_up_x_outside_window_is_not_settled(tmp_path, monkeypatch, capsys):
+    power_up_record(tmp_path, 0.81, x_level=0.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "power_up"]) == 0
+    assert "settle_us = 2500.0" in capsys.readouterr().out
