@@ -28,28 +28,29 @@ XMRN dn dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 XMOP r dp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMON r dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dead zone and copy into q
+* dead zone and 2x copy into q
 XMR r r limr vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* one bank unit, 25 nA
-XMDZ r pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQ q r lim vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* matched limits under both, so q copies r up to the clamp over kb
-XMLIMr0 limr pl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLIMr1 limr pl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLIMr2 limr pl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLIMr3 limr pl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLIMq0 lim pl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLIMq1 lim pl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLIMq2 lim pl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLIMq3 lim pl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two bank units, 50 nA, so 200 nA of replica difference is ignored
+XMDZ0 r pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDZ1 r pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ0 q r lim vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ1 q r lim vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* limits under both at the same current density, so q copies r until lim saturates
+XMLIMr0 limr pl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLIMr1 limr pl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLIMq0 lim pl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLIMq1 lim pl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLIMq2 lim pl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLIMq3 lim pl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * peak detector
-* long L for low leakage at Vgs = 0
-XMCH vdd q env vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* diode into the hold node: only the excess of q over the detector charges env,
+* so env settles with one pole and holds no overshoot
+XMCH q q env vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * one bank unit holds q low at idle; on nd, as gd would kick q at the end of precharge
 XMQD q nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak inversion, sets the exponential
-XMDET q env vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDET q env vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XC0 env vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 XC1 env vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
 XC2 env vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
@@ -60,18 +61,18 @@ XMK0 env gd sk1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58
 XMK1 sk1 gd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost output, off in test mode
-XMB0 bd env vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB1 bd env vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB2 bd env vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB3 bd env vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB4 bd env vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBS ibst tmodeb bd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB0 bd env vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB1 bd env vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB2 bd env vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB3 bd env vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB4 bd env vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBS ibst tmodeb bd vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * test-mode clamp, 4.25 uA from vbn
-XML0 ibst vbn bl vss sky130_fd_pr__nfet_01v8 w=2.125 l=2 nf=1 ad=0.6162 as=0.6162 pd=4.83 ps=4.83
-XML1 ibst vbn bl vss sky130_fd_pr__nfet_01v8 w=2.125 l=2 nf=1 ad=0.6162 as=0.6162 pd=4.83 ps=4.83
-XML2 ibst vbn bl vss sky130_fd_pr__nfet_01v8 w=2.125 l=2 nf=1 ad=0.6162 as=0.6162 pd=4.83 ps=4.83
-XML3 ibst vbn bl vss sky130_fd_pr__nfet_01v8 w=2.125 l=2 nf=1 ad=0.6162 as=0.6162 pd=4.83 ps=4.83
+XML0 ibst vbn bl vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XML1 ibst vbn bl vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XML2 ibst vbn bl vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XML3 ibst vbn bl vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMTS bl tmode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias chain from vbn
@@ -79,12 +80,12 @@ XMS0 pb vbn st1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XMS1 st1 vbn st2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2 st2 vbn st3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS3 st3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSL0 pl vbn sl1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSL1 sl1 vbn sl2 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSL2 sl2 vbn sl3 vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSL3 sl3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* slightly wide, trims the clamp to 4.25 uA
-XMPL pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=2.16 l=2 nf=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9
+* clamp reference, trimmed so the boost clamps at 4.25 uA at tt
+XMSL pl vbn vss vss sky130_fd_pr__nfet_01v8 w=1.91 l=2 nf=1 ad=0.5539 as=0.5539 pd=4.4 ps=4.4
+XMPL0 pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=5.03 l=4 nf=1 ad=1.4587 as=1.4587 pd=10.64 ps=10.64
+XMPL1 pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=5.03 l=4 nf=1 ad=1.4587 as=1.4587 pd=10.64 ps=10.64
+XMPL2 pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=5.03 l=4 nf=1 ad=1.4587 as=1.4587 pd=10.64 ps=10.64
+XMPL3 pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=5.03 l=4 nf=1 ad=1.4587 as=1.4587 pd=10.64 ps=10.64
 XMPB0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

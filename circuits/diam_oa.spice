@@ -22,59 +22,82 @@ xcsn outn ocm sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 .subckt diam_oa_core vdd vss sum_p sum_n outp outn vcm vbn ocm
 
-* PMOS bias reference
-xmr1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS bias, 0.5 uA a unit
+xmr1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, 3 uA tail
-xmt tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=1.74 pd=14.58 ps=14.58
-xm1p gn_n sum_p tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=2.9 as=2.9 pd=47.0 ps=47.0
-xm1n gn_p sum_n tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=2.9 as=2.9 pd=47.0 ps=47.0
+* input pair, 4 uA tail
+xmt1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt8 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1p dc_p sum_p tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=2.9 as=2.9 pd=47.0 ps=47.0
+xm1n dc_n sum_n tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=2.9 as=2.9 pd=47.0 ps=47.0
 
-* class-AB bias stacks
-xdp1 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 nf=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
-xdp2 vbpf vbpf dp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsp vbpf vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascodes, gates on the divider at 0.25*vdd
+* Both ends of the cascode window follow the supply, so a tap of the vcm divider keeps the
+* lvt pair and the cascodes saturated at every corner without a bias branch.
+xm2p gn_p vbc dc_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2n gn_n vbc dc_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* class-AB bias stacks, 0.5 uA each
+xdp1 dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.5 l=0.5 nf=1 ad=5.37 as=5.37 pd=37.58 ps=37.58
+xdp2 vbpf vbpf dp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 0.5 uA from the long device
+xsp vbpf vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsn vbnf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn2 vbnf vbnf dn vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdn1 dn dn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.72 as=0.72 pd=5.58 ps=5.58
+xdn2 vbnf vbnf dn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn1 dn dn vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=0.5 nf=1 ad=1.8 as=1.8 pd=12.98 ps=12.98
 
-* second stage, p side (drives outp)
+* second stage, p side
+* The whole first-stage sink is the common-mode controlled one. With no fixed sink, a
+* cut-off input pair leaves the top source pulling the gates up and the outputs down, which
+* brings the summing nodes back into the pair's range instead of latching at vdd.
 xtop_p gp_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfp_p gn_p vbpf gp_p vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfn_p gp_p vbnf gn_p vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbot_p1 gn_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbot_p2 gn_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm_p gn_p vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xop_p outp gp_p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xfp_p gn_p vbpf gp_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfn_p gp_p vbnf gn_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm_p1 gn_p vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm_p2 gn_p vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm_p3 gn_p vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm_p4 gn_p vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm_p5 gn_p vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xop_p outp gp_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xon_p outp gn_p vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xrzn_p gn_p zn_p vss sky130_fd_pr__res_high_po w=0.35 l=10
-xccn_p zn_p outp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xrzp_p gp_p zp_p vss sky130_fd_pr__res_high_po w=0.35 l=10
-xccp_p zp_p outp sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xrzn_p gn_p zn_p vss sky130_fd_pr__res_high_po w=0.35 l=22
+xccn_p zn_p outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrzp_p gp_p zp_p vss sky130_fd_pr__res_high_po w=0.35 l=22
+xccp_p zp_p outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* second stage, n side (drives outn)
+* second stage, n side
 xtop_n gp_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfp_n gn_n vbpf gp_n vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfn_n gp_n vbnf gn_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbot_n1 gn_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbot_n2 gn_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm_n gn_n vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xop_n outn gp_n vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xfp_n gn_n vbpf gp_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfn_n gp_n vbnf gn_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm_n1 gn_n vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm_n2 gn_n vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm_n3 gn_n vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm_n4 gn_n vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm_n5 gn_n vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xop_n outn gp_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xon_n outn gn_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xrzn_n gn_n zn_n vss sky130_fd_pr__res_high_po w=0.35 l=10
-xccn_n zn_n outn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xrzp_n gp_n zp_n vss sky130_fd_pr__res_high_po w=0.35 l=10
-xccp_n zp_n outn sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xrzn_n gn_n zn_n vss sky130_fd_pr__res_high_po w=0.35 l=22
+xccn_n zn_n outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrzp_n gp_n zp_n vss sky130_fd_pr__res_high_po w=0.35 l=22
+xccp_n zp_n outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* output common-mode amplifier
-xct ctail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output common-mode amplifier, 1 uA tail
+xct1 ctail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xct2 ctail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc1 vcmg ocm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc2 cref vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcd1 vcmg vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcd2 cref cref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd1 vcmg vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd2 cref cref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vcm divider, 9 units over 11
+* vcm divider, 9 units over 11, cascode bias 5 units up
 xv1 vdd v1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xv2 v1 v2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xv3 v2 v3 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -89,8 +112,8 @@ xv11 v10 vcm vss sky130_fd_pr__res_high_po w=0.35 l=200
 xv12 vcm v12 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xv13 v12 v13 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xv14 v13 v14 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xv15 v14 v15 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xv16 v15 v16 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xv15 v14 vbc vss sky130_fd_pr__res_high_po w=0.35 l=200
+xv16 vbc v16 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xv17 v16 v17 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xv18 v17 v18 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xv19 v18 v19 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -107,6 +130,12 @@ Cwvcm vcm vss 5f
 
 * feedback resistors, 96 units a side
 .subckt diam_oa_fb outp outn sum_p sum_n vss
+* lead capacitors across RF
+* They cancel the pole that RF makes with the summing-node capacitance (about 1.3 pF with the
+* transconductor), which otherwise sits near the loop's unity-gain frequency.
+xcfp outp sum_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcfn outn sum_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
 * outp to sum_n
 xrp1 outp p1 vss sky130_fd_pr__res_high_po w=2 l=2.4
 xrp2 p1 p2 vss sky130_fd_pr__res_high_po w=2 l=2.4

@@ -17,8 +17,8 @@ Vib bsup ibst 0
 * replica sinks of diam_gm: quarter of M2 at 1.5 uA + 2*I_bst, 1% mismatch each way,
 * cut at zero as the real drains are; the burst starts and ends at a signal peak
 Bgate gate 0 V = (uramp(time-t_on) - uramp(time-t_on-2u) - uramp(time-t_off) + uramp(time-t_off-2u))/2u
-Bp rep_p 0 I = max((1+mism)*(i_idle + 0.5*i(Vib)) + i_sig*v(gate)*cos(2*pi*fsig*(time-t_on)), 0)
-Bn rep_n 0 I = max((1-mism)*(i_idle + 0.5*i(Vib)) - i_sig*v(gate)*cos(2*pi*fsig*(time-t_on)), 0)
+Bp rep_p 0 I = max((1+mism)*(i_idle + 0.5*i(Vib)) + {i_sig}*v(gate)*cos(2*pi*fsig*(time-t_on)), 0)
+Bn rep_n 0 I = max((1-mism)*(i_idle + 0.5*i(Vib)) - {i_sig}*v(gate)*cos(2*pi*fsig*(time-t_on)), 0)
 
 Xenv vdd 0 rep_p rep_n ibst env vbn tmode pre diam_env
 Xmux vdd 0 env atest tmode diam_tmux

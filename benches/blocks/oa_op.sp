@@ -21,7 +21,7 @@ echo "outn = $&v(outn)"
 echo "sum_p = $&v(sum_p)"
 let idd = -i(vdd)*1e6
 echo "idd_ua = $&idd"
-let iop = @m.xdut.xamp.xcore.xop_p.msky130_fd_pr__pfet_01v8[id]*1e6
+let iop = @m.xdut.xamp.xcore.xop_p.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let ion = @m.xdut.xamp.xcore.xon_p.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "iop_ua = $&iop"
 echo "ion_ua = $&ion"
