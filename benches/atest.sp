@@ -19,9 +19,10 @@ Vtone_amp tone_amp 0 pwl(0 0 0.5m 0 0.51m {vin_peak} 1.5m {vin_peak} 1.51m 0)
 
 .control
 tran 1u 4m 0 1u
-let atest_mv = 1000 * abs(v(atest))
-meas tran normal_peak max atest_mv from=0.1m to=0.3m
-echo "normal_mv = $&normal_peak"
+meas tran normal_high max v(atest) from=0.1m to=0.3m
+meas tran normal_low min v(atest) from=0.1m to=0.3m
+let normal = 1000 * max(abs(normal_high), abs(normal_low))
+echo "normal_mv = $&normal"
 
 * attack: idle to the end of the burst; decay: end of the burst to the end of the run
 meas tran env_idle find v(xcore.env) at=0.45m

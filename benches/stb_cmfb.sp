@@ -72,7 +72,7 @@ foreach tm 0 1
   ac dec 20 1 1g
   alter @iprobe[acmag] = 0
   let tv = -ac1.v(ctl_drive) / ac1.v(ctl_load)
-  let ti = -ac2.i(vprobe) / (1 - ac2.i(vprobe))
+  let ti = ac2.i(vprobe) / (1 - ac2.i(vprobe))
   let t = (tv * ti - 1) / (tv + ti + 2)
   let tmag = mag(t)
   let tdb = db(t)

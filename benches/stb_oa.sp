@@ -87,7 +87,7 @@ foreach tm 0 1
   alter @iprobe_n[acmag] = 0
   let idiff = (ac2.i(vprobe_p) - ac2.i(vprobe_n)) / 2
   let tv = -(ac1.v(outp) - ac1.v(outn)) / (ac1.v(fb_p) - ac1.v(fb_n))
-  let ti = -idiff / (1 - idiff)
+  let ti = idiff / (1 - idiff)
   let t = (tv * ti - 1) / (tv + ti + 2)
   let tmag = mag(t)
   let tdb = db(t)
@@ -111,7 +111,7 @@ foreach tm 0 1
   ac dec 20 10 1g
   alter @iprobe_cm[acmag] = 0
   let tv = -ac3.v(ocm_drive) / ac3.v(ocm_load)
-  let ti = -ac4.i(vprobe_cm) / (1 - ac4.i(vprobe_cm))
+  let ti = ac4.i(vprobe_cm) / (1 - ac4.i(vprobe_cm))
   let t = (tv * ti - 1) / (tv + ti + 2)
   let tmag = mag(t)
   let tdb = db(t)

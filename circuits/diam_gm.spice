@@ -1,17 +1,27 @@
 * Diam transconductor: PMOS flipped-voltage-follower pair on a switched res_high_po ladder
 
-* 0.5 uA unit source, 0.2 V across its degeneration
+* 0.5 uA unit source, 0.15 V across its degeneration
+* Wide and long, so that it stays saturated with little headroom: its output conductance at the
+* swinging M1 source and force nodes goes straight into the output current.
 .subckt diam_gm_src d g vdd vss
-XR vdd s vss sky130_fd_pr__res_high_po w=0.35 l=400
-XM d g s vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR vdd s vss sky130_fd_pr__res_high_po w=0.35 l=300
+XM d g s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends diam_gm_src
 
 * boost unit, 4.25 uA at full bias with 0.15 V across 35 kOhm
 * Long channel, because its output resistance loads the force node and sets gain error at 3 dB.
 .subckt diam_gm_boost d g vdd vss
 XR vdd s vss sky130_fd_pr__res_high_po w=0.35 l=35
-XM d g s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM d g s vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 .ends diam_gm_boost
+
+* M1 drain sink leg, 0.5 uA with 0.1 V across its degeneration
+* Its noise enters the output current directly, so it is degenerated rather than cascoded. The
+* device sits in weak inversion to keep the stack under the M2 gate voltage at ff.
+.subckt diam_gm_sink d g vss
+XM d g s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=220
+.ends diam_gm_sink
 
 * ladder segments of project units
 .subckt diam_gm_r7 a b vss
@@ -64,20 +74,14 @@ Xi4 sel4 selb4 vdd vss diam_gm_inv
 Xipre pre preb vdd vss diam_gm_inv
 
 * PMOS reference, 1 uA from vbn into two units
-* Its mirror is cascoded exactly like the M1 sinks, so top source and sink track. The weak
-* bypass around the cascode removes the zero-current state that the shared vcasn would
-* otherwise allow, and its current is part of the mirror's own.
-XNref ref_s vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNref_c vbp vcasn ref_s vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNstart0 vbp vbn start vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNstart1 start vbn ref_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNref vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xref0 vbp vbp vdd vss diam_gm_src
 Xref1 vbp vbp vdd vss diam_gm_src
 
-* cascode bias, 0.2 V above a cascode unit at half density
-Xcas vcasn vbp vdd vss diam_gm_src
-XNcas_d vcasn vcasn cas_r vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRcas cas_r vss vss sky130_fd_pr__res_high_po w=0.35 l=500
+* sink bias, one unit into a sink leg
+* Top source and sink then both count units of vbp, so they track over corners.
+Xsb vbs vbp vdd vss diam_gm_src
+Xsb_d vbs vbs vss diam_gm_sink
 
 * boost diode on ibst
 Xbd ibst ibst vdd vss diam_gm_boost
@@ -120,23 +124,23 @@ XM1c_n1 y_n inn m_n x_n sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=
 XM1c_n2 y_n inn m_n x_n sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XM1c_n3 y_n inn m_n x_n sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
-* M1 drain sinks, 4 uA from vbn, cascoded for FVF loop gain
-XNs_p0 snk_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNs_p1 snk_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNs_p2 snk_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNs_p3 snk_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNc_p0 y_p vcasn snk_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNc_p1 y_p vcasn snk_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNc_p2 y_p vcasn snk_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNc_p3 y_p vcasn snk_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNs_n0 snk_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNs_n1 snk_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNs_n2 snk_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNs_n3 snk_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNc_n0 y_n vcasn snk_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNc_n1 y_n vcasn snk_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNc_n2 y_n vcasn snk_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNc_n3 y_n vcasn snk_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* M1 drain sinks, 4 uA a side
+Xsnk_p0 y_p vbs vss diam_gm_sink
+Xsnk_p1 y_p vbs vss diam_gm_sink
+Xsnk_p2 y_p vbs vss diam_gm_sink
+Xsnk_p3 y_p vbs vss diam_gm_sink
+Xsnk_p4 y_p vbs vss diam_gm_sink
+Xsnk_p5 y_p vbs vss diam_gm_sink
+Xsnk_p6 y_p vbs vss diam_gm_sink
+Xsnk_p7 y_p vbs vss diam_gm_sink
+Xsnk_n0 y_n vbs vss diam_gm_sink
+Xsnk_n1 y_n vbs vss diam_gm_sink
+Xsnk_n2 y_n vbs vss diam_gm_sink
+Xsnk_n3 y_n vbs vss diam_gm_sink
+Xsnk_n4 y_n vbs vss diam_gm_sink
+Xsnk_n5 y_n vbs vss diam_gm_sink
+Xsnk_n6 y_n vbs vss diam_gm_sink
+Xsnk_n7 y_n vbs vss diam_gm_sink
 
 * M2 force devices, 300 um2 in weak inversion, not degenerated
 * M2, M3 and M4 are cascoded from vbn, so their drains sit at one voltage whatever x does.

@@ -114,19 +114,20 @@ def settle_error_db(time, vin, vout, frequency, start, stop):
     """Largest |gain - final gain| of one-period fits that start at or after `start`.
 
     This is what the tester sees when it starts a one-period gain fit at that time. The final
-    gain is the fit over the last period before `stop`.
+    gain is the fit over the last period before `stop`; the fits step by a quarter period up to
+    and including that last period.
     """
     period = 1.0 / frequency
     final_time, (final_in, final_out) = window(time, [vin, vout], stop - period, stop)
     final = gain_db(final_time, final_in, final_out, frequency)
     errors = []
     begin = start
-    while begin + period <= stop - period + 1e-12:
+    while begin + period <= stop + 1e-12:
         part_time, (part_in, part_out) = window(time, [vin, vout], begin, begin + period)
         errors.append(gain_db(part_time, part_in, part_out, frequency) - final)
         begin += period / 4
     if not errors:
-        raise MeasureError("no window between the start and the final period")
+        raise MeasureError("less than one period between the start and the stop")
     return max(abs(error) for error in errors)
 
 

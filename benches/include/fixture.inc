@@ -32,6 +32,18 @@ Rload_n load_n mod_ref 65k
 
 Xcore vdd 0 inp inn outp outn ibias atest sel0 sel1 sel2 sel3 sel4 tmode pre diam_core
 
+* Starting state. The chain has a second DC solution, with the summing nodes and vicm near vss,
+* and ngspice finds it from its default guess: in the .op of some settings, and at the start of
+* every transient, where the logic's outputs are still low, so no tap switch is closed. The
+* small-signal benches get a starting guess at the intended levels; the transients start with
+* the summing nodes at vcm and the hold node empty, as after reset. Whether the chain powers up
+* into the second solution is power_up's question; that bench starts its supply at 0 V, where
+* these levels are 0 V too.
+.nodeset v(outp)={0.45 * vsup_start} v(outn)={0.45 * vsup_start}
+.nodeset v(inp)={0.3 * vsup_start} v(inn)={0.3 * vsup_start} v(xcore.xgm.vicm)={0.3 * vsup_start}
+.nodeset v(xcore.sum_p)={0.45 * vsup_start} v(xcore.sum_n)={0.45 * vsup_start}
+.ic v(xcore.sum_p)={0.45 * vsup_start} v(xcore.sum_n)={0.45 * vsup_start} v(xcore.env)=0
+
 * tester load on atest
 Ratest atest 0 1meg
 Catest atest 0 10p
