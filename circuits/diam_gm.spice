@@ -15,12 +15,12 @@ XR vdd s vss sky130_fd_pr__res_high_po w=0.35 l=35
 XM d g s vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 .ends diam_gm_boost
 
-* M1 drain sink leg, 0.5 uA with 0.1 V across its degeneration
+* M1 drain sink leg, 0.5 uA with 0.15 V across its degeneration
 * Its noise enters the output current directly, so it is degenerated rather than cascoded. The
 * device sits in weak inversion to keep the stack under the M2 gate voltage at ff.
 .subckt diam_gm_sink d g vss
 XM d g s vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=220
+XR s vss vss sky130_fd_pr__res_high_po w=0.35 l=330
 .ends diam_gm_sink
 
 * ladder segments of project units
@@ -51,9 +51,11 @@ XR9 n9 b vss sky130_fd_pr__res_high_po w=2 l=2.4
 .subckt diam_gm_tap f x tap sel selb vdd vss
 XNf f sel tap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPf f selb tap vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sense switch under 1 kOhm over the whole tap swing
-XNs x sel tap vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPs x selb tap vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* sense switch under 500 Ohm over the whole tap swing
+* It carries no bias current, but its thermal noise is in series with the input; at ss, 1.62 V
+* its on-resistance at the top of the tap swing is several times the typical.
+XNs x sel tap vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPs x selb tap vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends diam_gm_tap
 
 .subckt diam_gm_inv a y vdd vss
@@ -143,34 +145,36 @@ Xsnk_n6 y_n vbs vss diam_gm_sink
 Xsnk_n7 y_n vbs vss diam_gm_sink
 
 * M2 force devices, 300 um2 in weak inversion, not degenerated
+* Long rather than wide, so that their gate y sits high enough above vss for the sink legs and
+* their 0.15 V of degeneration at ff.
 * M2, M3 and M4 are cascoded from vbn, so their drains sit at one voltage whatever x does.
-XM2_p0 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM2_p1 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM2_p2 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM2_p3 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM2_p0 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2_p1 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2_p2 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2_p3 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XM2c_p f_p vbn d2_p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM2_n0 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM2_n1 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM2_n2 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM2_n3 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM2_n0 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2_n1 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2_n2 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2_n3 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XM2c_n f_n vbn d2_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * M3 output copies into the summing nodes
-XM3_p0 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM3_p1 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM3_p2 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM3_p3 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM3_p0 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM3_p1 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM3_p2 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM3_p3 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XM3c_p sum_p vbn d3_p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM3_n0 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM3_n1 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM3_n2 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM3_n3 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM3_n0 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM3_n1 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM3_n2 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM3_n3 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XM3c_n sum_n vbn d3_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * M4 replicas, a quarter of M2
-XM4_p d4_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM4_p d4_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XM4c_p rep_p vbn d4_p vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XM4_n d4_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM4_n d4_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XM4c_n rep_n vbn d4_n vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * FVF compensation, Miller across M2 with a zero-nulling resistor
@@ -247,7 +251,7 @@ Xtop_r1 x_r vbp vdd vss diam_gm_src
 Xtop_r2 x_r vbp vdd vss diam_gm_src
 XM1_r m_r vicm x_r x_r sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XM1c_r y_r vicm m_r x_r sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XM2_r y_r y_r vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM2_r y_r y_r vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XRoff x_r s_r vss sky130_fd_pr__res_high_po w=0.35 l=200
 XNoff s_r vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -261,22 +265,27 @@ XNv_o vicm dio_v vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd
 XCv vicm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * precharge buffer, on only while pre is high
+* Two stages: a PMOS pair, whose output stays below its tail, drives an NMOS common-source
+* device into a 1:10 PMOS mirror, so the output current runs from zero to about a milliamp and
+* the buffer can stop charging once the inputs reach vicm. The 100 nF coupling capacitors make
+* the output node the dominant pole.
 Xtail_b0 tail_bs vbp vdd vss diam_gm_src
 Xtail_b1 tail_bs vbp vdd vss diam_gm_src
 XPb_en tail_b preb tail_bs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPb_a dio_b vbuf tail_b tail_b sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPb_b gate_b vicm tail_b tail_b sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPb_a dio_b vicm tail_b tail_b sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPb_b gate_b vbuf tail_b tail_b sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNb_d dio_b dio_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb_o gate_b dio_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb_off dio_b preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output stage sources 0.4 mA into the coupling capacitors
-* It is cut at its source rather than at its gate, because a gate pulled to vdd back-feeds the
-* input pair through its drain.
-XPb_oen out_s preb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPb_out vbuf gate_b out_s vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNb_goff gate_b preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* second stage: lvt, so that it is well on with gate_b at its lowest ceiling, a Vsg above
+* inputs still near vss; ten times its current goes into vbuf
+XNb_cs pd_b gate_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPb_d pd_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPb_m vbuf pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 1 uA sink, so that the output can also come down
 XNb_snk snk_b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb_en vbuf pre snk_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCb gate_b vbuf sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XNpre_p inp pre vbuf vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNpre_n inn pre vbuf vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -55,17 +55,20 @@ xdn2 vbnf vbnf dn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 p
 xdn1 dn dn vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=0.5 nf=1 ad=1.8 as=1.8 pd=12.98 ps=12.98
 
 * second stage, p side
+* The top sources are 4 um by 4 um, the W/L of the bias units, for less flicker noise.
+* The first-stage sinks are degenerated units: undegenerated, their flicker noise was the
+* largest part of the amplifier's input noise after the input pair's gm divides it.
 * The whole first-stage sink is the common-mode controlled one. With no fixed sink, a
 * cut-off input pair leaves the top source pulling the gates up and the outputs down, which
 * brings the summing nodes back into the pair's range instead of latching at vdd.
-xtop_p gp_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtop_p gp_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfp_p gn_p vbpf gp_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfn_p gp_p vbnf gn_p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcm_p1 gn_p vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm_p2 gn_p vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm_p3 gn_p vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm_p4 gn_p vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm_p5 gn_p vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm_p1 gn_p vcmg vss diam_oa_sink
+xcm_p2 gn_p vcmg vss diam_oa_sink
+xcm_p3 gn_p vcmg vss diam_oa_sink
+xcm_p4 gn_p vcmg vss diam_oa_sink
+xcm_p5 gn_p vcmg vss diam_oa_sink
 xop_p outp gp_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xon_p outp gn_p vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xrzn_p gn_p zn_p vss sky130_fd_pr__res_high_po w=0.35 l=22
@@ -74,14 +77,14 @@ xrzp_p gp_p zp_p vss sky130_fd_pr__res_high_po w=0.35 l=22
 xccp_p zp_p outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * second stage, n side
-xtop_n gp_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtop_n gp_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfp_n gn_n vbpf gp_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfn_n gp_n vbnf gn_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcm_n1 gn_n vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm_n2 gn_n vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm_n3 gn_n vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm_n4 gn_n vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcm_n5 gn_n vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm_n1 gn_n vcmg vss diam_oa_sink
+xcm_n2 gn_n vcmg vss diam_oa_sink
+xcm_n3 gn_n vcmg vss diam_oa_sink
+xcm_n4 gn_n vcmg vss diam_oa_sink
+xcm_n5 gn_n vcmg vss diam_oa_sink
 xop_n outn gp_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xon_n outn gn_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xrzn_n gn_n zn_n vss sky130_fd_pr__res_high_po w=0.35 l=22
@@ -94,8 +97,8 @@ xct1 ctail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4
 xct2 ctail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc1 vcmg ocm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc2 cref vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcd1 vcmg vcmg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcd2 cref cref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd1 vcmg vcmg vss diam_oa_sink
+xcd2 cref cref vss diam_oa_sink
 
 * vcm divider, 9 units over 11, cascode bias 5 units up
 xv1 vdd v1 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -332,3 +335,10 @@ xrn94 n93 n94 vss sky130_fd_pr__res_high_po w=2 l=2.4
 xrn95 n94 n95 vss sky130_fd_pr__res_high_po w=2 l=2.4
 xrn96 n95 sum_p vss sky130_fd_pr__res_high_po w=2 l=2.4
 .ends diam_oa_fb
+
+* first-stage sink unit, 0.5 uA with 0.15 V across 300 kOhm
+* The common-mode amplifier's diodes are the same unit, so the mirror holds.
+.subckt diam_oa_sink d g vss
+xm d g s vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr s vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+.ends diam_oa_sink
