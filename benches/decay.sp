@@ -19,7 +19,7 @@ Vgain2 gain2 0 0
 Vtone_amp tone_amp 0 pwl(0 0 1m 0 1.01m {vin_peak} 3m {vin_peak} 3.01m 0)
 
 .control
-* the run stops once the added bias has fallen well past 37%, or at 30 ms
+* the run ends 26.8 ms after the burst, past the longest decay time that the decay row allows
 tran 1u 30m 0 1u
 let idd = -i(vsupply)
 meas tran idle_a avg idd from=0.7m to=0.95m

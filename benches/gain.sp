@@ -20,6 +20,8 @@ foreach tm 0 1
     let err = real(gain) - 3 * ($code + 1)
     echo "gain_tm{$tm}_code{$code}_db = $&err"
     echo "phase_tm{$tm}_code{$code}_deg = $&phase"
+    let sense = 1e9 * (@m.xcore.xgm.xcore.xs{$code}_p.xns.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xgm.xcore.xs{$code}_p.xps.msky130_fd_pr__pfet_01v8[id])
+    echo "sense_tm{$tm}_code{$code}_na = $&sense"
     if $tm = 0
       let previous = $err_idle
       if abs(err) > abs(previous)

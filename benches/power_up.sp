@@ -25,9 +25,11 @@ let idd_ua = 1e6 * idle_a
 echo "idd_ua = $&idd_ua"
 meas tran vbn_end find v(ibias) at=2.5m
 meas tran vbn_mid find v(ibias) at=0.5m
+* inputs against vicm as reset ends, the one further off
 meas tran inp_release find v(inp) at=1.02m
+meas tran inn_release find v(inn) at=1.02m
 meas tran vicm_release find v(xcore.xgm.vicm) at=1.02m
-let precharge_mv = 1000 * (inp_release - vicm_release)
+let precharge_mv = 1000 * max(abs(inp_release - vicm_release), abs(inn_release - vicm_release))
 echo "precharge_err_mv = $&precharge_mv"
 .endc
 .end

@@ -12,7 +12,7 @@ XM d g s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 p
 * Long channel, because its output resistance loads the force node and sets gain error at 3 dB.
 .subckt diam_gm_boost d g vdd vss
 XR vdd s vss sky130_fd_pr__res_high_po w=0.35 l=35
-XM d g s vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XM d g s vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58
 .ends diam_gm_boost
 
 * M1 drain sink leg, 0.5 uA with 0.15 V across its degeneration
@@ -145,36 +145,38 @@ Xsnk_n6 y_n vbs vss diam_gm_sink
 Xsnk_n7 y_n vbs vss diam_gm_sink
 
 * M2 force devices, 300 um2 in weak inversion, not degenerated
-* Long rather than wide, so that their gate y sits high enough above vss for the sink legs and
-* their 0.15 V of degeneration at ff.
+* Long rather than wide (W/L of 3 each), so that their gate y sits high enough above vss for
+* the sink legs and their 0.15 V of degeneration at ff. At W/L 12 the sinks had 0.14 V across
+* them at ff and idle, near the bottom of weak-inversion saturation, so their current followed
+* y, which swings about 3 times the input at 15 dB; that cost 0.08 dB of gain there.
 * M2, M3 and M4 are cascoded from vbn, so their drains sit at one voltage whatever x does.
-XM2_p0 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM2_p1 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM2_p2 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM2_p3 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2_p0 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2_p1 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2_p2 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2_p3 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM2c_p f_p vbn d2_p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM2_n0 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM2_n1 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM2_n2 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM2_n3 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2_n0 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2_n1 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2_n2 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2_n3 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM2c_n f_n vbn d2_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * M3 output copies into the summing nodes
-XM3_p0 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM3_p1 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM3_p2 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM3_p3 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM3_p0 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3_p1 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3_p2 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3_p3 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM3c_p sum_p vbn d3_p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XM3_n0 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM3_n1 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM3_n2 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM3_n3 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM3_n0 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3_n1 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3_n2 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3_n3 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM3c_n sum_n vbn d3_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * M4 replicas, a quarter of M2
-XM4_p d4_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM4_p d4_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM4c_p rep_p vbn d4_p vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XM4_n d4_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM4_n d4_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM4c_n rep_n vbn d4_n vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * FVF compensation, Miller across M2 with a zero-nulling resistor
@@ -244,22 +246,50 @@ XRb_p inp vicm vss sky130_fd_pr__res_high_po w=0.35 l=500
 XRb_n inn vicm vss sky130_fd_pr__res_high_po w=0.35 l=500
 
 * vicm: replica input leg at M1 density
-* Its source runs 0.2 V above the summing-node level (1 uA through 200 kOhm), which keeps M1
-* saturated at the negative peak of a full-scale swing at ss.
+* Its source runs about 0.2 V above 0.45 vdd, the level at which diam_cmfb holds the summing
+* nodes, which keeps M1 saturated at the negative peak of a full-scale swing at ss. At ss the
+* top of x's window, under the top sources, is the narrower side, and the error amplifier's
+* systematic offset lifts x by about 7 mV, so XRoff is 185 um long rather than 200:
+* x about 17 mV lower took thd at ss from -59.7 to -63.5 dB.
 Xtop_r0 x_r vbp vdd vss diam_gm_src
 Xtop_r1 x_r vbp vdd vss diam_gm_src
 Xtop_r2 x_r vbp vdd vss diam_gm_src
 XM1_r m_r vicm x_r x_r sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XM1c_r y_r vicm m_r x_r sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
-XM2_r y_r y_r vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XRoff x_r s_r vss sky130_fd_pr__res_high_po w=0.35 l=200
+XM2_r y_r y_r vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRoff x_r s_r vss sky130_fd_pr__res_high_po w=0.35 l=185
 XNoff s_r vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica error amplifier, output on vicm
 Xtail_v tail_v vbp vdd vss diam_gm_src
 XPv_a vicm s_r tail_v tail_v sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPv_b0 dio_v sum_p tail_v tail_v sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPv_b1 dio_v sum_n tail_v tail_v sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPv_b dio_v lvl tail_v tail_v sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* its reference, 0.45 vdd from a divider of 9 units over 11
+* The summing nodes sit at this level in normal operation, but sensing them instead closed a
+* positive loop at full bias: summing nodes high, vicm and x up to vdd, the top sources and so
+* M1, M2 and M3 off, and the cancel sources holding the summing nodes high.
+XRl1 vdd l1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl2 l1 l2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl3 l2 l3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl4 l3 l4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl5 l4 l5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl6 l5 l6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl7 l6 l7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl8 l7 l8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl9 l8 l9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl10 l9 l10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl11 l10 lvl vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl12 lvl l12 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl13 l12 l13 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl14 l13 l14 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl15 l14 l15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl16 l15 l16 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl17 l16 l17 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl18 l17 l18 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl19 l18 l19 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl20 l19 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+XCl lvl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XNv_d dio_v dio_v vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNv_o vicm dio_v vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCv vicm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

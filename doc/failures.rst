@@ -76,9 +76,46 @@ M1 drain sinks dominated the noise
 :Cause: the plan's noise budget referred the sink noise through gm1. In the FVF the sink current
   noise enters M2's current directly and refers to the input as i·R1/2, so an undegenerated
   vbn mirror was far too noisy.
-:Fix: the sinks are degenerated legs (lvt, 0.1 V across 77 kOhm), which gave 12.99 uVrms
-  (schematic, tt, run diam.noise.tt_1v80_27c). The rest of the excess is in the cmfb sinks and
-  the output amplifier's common-mode devices, which are not degenerated yet.
+:Fix: the sinks are degenerated lvt legs in weak inversion, which gave 12.99 uVrms (schematic,
+  tt, run diam.noise.tt_1v80_27c).
+
+Correction and first-stage sinks dominated the rest
+---------------------------------------------------
+
+:Seen: of the 12.99 uVrms left, 9.5 came from the cmfb's 1 uA sinks on the summing nodes,
+  4.7 from the output amplifier's first-stage sinks and 2.8 from the cmfb's sources (ngspice's
+  per-device noise summary of the noise bench at tt).
+:Cause: small undegenerated devices whose flicker noise went into the summing nodes, or into
+  the amplifier's first stage where only the input pair's gm divides it.
+:Fix: each is a degenerated unit, 0.15 to 0.3 V across res_high_po. Noise fell to 7.15 uVrms.
+
+Sink headroom against noise, and noise at ss
+--------------------------------------------
+
+:Seen: 0.15 V across the M1 sinks' degeneration brought the noise to 6.81 uVrms at tt, but the
+  idle gain error at ff went to -0.47 dB in the gm_ac block bench, and the noise was 7.23 uVrms
+  at ss. At ss the sense switch's PMOS alone gave 1.71 uVrms.
+:Cause: at ff the M2 gate y sat at 0.27 V, too low for the sink and its degeneration, so the
+  FVF lost loop gain. At ss the sense switch's on-resistance at the top of the tap swing is
+  several times the typical, and its thermal noise is in series with the input.
+:Fix: M2, M3 and M4 are long rather than wide at the same area, which lifts y by about 35 mV;
+  the sense switches are twice as wide; the output amplifier's top sources have four times the
+  area. Noise is 6.67, 6.79 and 6.97 uVrms at tt, ss and ff (schematic, runs
+  diam.noise.CORNER), and the FVF loop's phase margin at full bias rose from 43.8 to 46.5
+  degrees at tt.
+
+Precharge buffer could not stop
+-------------------------------
+
+:Seen: at ff, power_up found the inputs 45 mV above vicm when reset ended, still rising, and
+  the start-up figure was the whole run.
+:Cause: the buffer's PMOS output device sat on a gate that the PMOS-pair first stage could not
+  lift above its own tail, a Vsg above vicm, so the output device never turned off and kept
+  charging the coupling capacitors.
+:Fix: the first stage drives an NMOS common-source device into a 1:10 PMOS mirror, whose output
+  current can go to zero. The common-source device is lvt, so that it is well on while the
+  inputs, and so the first stage's ceiling, are still near vss. The inputs are now within
+  5 mV of vicm at release at every corner.
 
 Harmonic distortion from the top sources
 ----------------------------------------
@@ -110,3 +147,57 @@ Mismatch sample at a wrong operating point
 :Seen: one gain mismatch sample (35) gave -150 dB.
 :Cause: the same convergence failure as above, in one sample.
 :Fix: the same starting guess.
+
+Boost feeds near triode at ss
+-----------------------------
+
+:Seen: thd gave -59.86 dB against -60 at ss_1v62_0c; tt and ff were well inside.
+:Cause: at 1.62 V the boost feeds into the force node had only 0.18 V across them at the
+  positive peaks of a full-scale swing, so their current followed the signal and went straight
+  into the output current.
+:Fix: the boost units are twice as wide at the same length, which raises their headroom at
+  the same current. thd was then -63.19 dB at ss, -77.33 dB at tt and -81.3 dB at ff (schematic,
+  `signoff sim` thd runs on that tree, whose folders were not kept).
+
+vicm replica latched with the summing nodes high
+------------------------------------------------
+
+:Seen: offset mismatch sample 15 at ss gave 494 mV in test mode, with vicm at 1.60 V and the
+  M2 gate near vss.
+:Cause: the replica's error amplifier compared its source with the summing nodes. At full bias
+  that closed a positive loop: summing nodes high, vicm and x up towards vdd, the top sources
+  and so M1, M2 and M3 off, and the cancel sources holding the summing nodes high. Stepping the
+  sources in ngspice from zero found this state.
+:Fix: the replica's reference is a 0.45 vdd divider of its own, the level at which diam_cmfb
+  holds the summing nodes, so vicm no longer depends on them.
+
+x too high after the vicm reference change
+------------------------------------------
+
+:Seen: with the divider reference, thd at ss fell back to -59.74 dB (schematic, run
+  s1.thd.ss_1v62_0c), with HD3 and HD5 both near -62.7 dB: clipping at both peaks of x.
+:Cause: x sat 15.7 mV higher than before. The replica's error amplifier has a systematic offset
+  of about 7 mV from its output level, and the reference moved only 2 mV, so the rest is most
+  likely the threshold difference between the two 2 um halves that had sensed the summing nodes
+  and the 4 um device on the other side (inferred from the operating points, not simulated
+  apart). At ss the top of x's window, under the top sources, is the narrower side.
+:Fix: XRoff is 185 um long rather than 200, which puts x about 17 mV lower. thd is -63.5 dB at
+  ss, -76.99 dB at tt and -80.99 dB at ff (schematic, runs s2.thd.CORNER).
+
+Idle gain at ff lost to the M1 sinks
+------------------------------------
+
+:Seen: gain_mc at ff_1v98_70c gave -0.3755 dB against -0.3, two of 40 samples outside, and the
+  nominal idle error at 15 dB was -0.193 dB (schematic, run s2.gain.ff_1v98_70c).
+:Cause: x followed the input by only 0.983. At ff and idle the M1 sinks had 0.144 V across them,
+  about five thermal voltages, where a weak-inversion device's current still depends on its
+  drain voltage; y swings about three times the input at 15 dB, so the sink current, and with
+  it M1's Vsg, followed the signal. Longer sinks did not help (0.008 dB), since that term does
+  not depend on length. This is the case of design review D1, met at a locked corner.
+:Fix: M2, M3 and M4 keep their area but go from W/L 12 to 3 per device, which lifts y by about
+  55 mV at ff, so the sinks have 0.19 V across them. The nominal idle error at 15 dB and ff
+  went to -0.112 dB in a one-point .ac run, and gain_mc at ff to -0.2645 dB with all 40 samples
+  inside (run s3.gain.ff_1v98_70c); the FVF loop's phase margin at ff rose from 45.45 to 50.97
+  degrees (run s3.stb_fvf.ff_1v98_70c). thd at ff, most likely from the narrower bottom of x's window,
+  went from -80.99 to -69.28 dB, and at ss it improved from -63.5 to -65.38 dB (runs
+  s3.thd.CORNER).

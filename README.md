@@ -31,7 +31,37 @@ pin for the production tester.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), at tt_1v80_27c, from
+`signoff sim signoff/diam.toml BENCH --corner tt_1v80_27c` runs on this design (run folders
+s3.BENCH.tt_1v80_27c, not committed); the mismatch rows ran 40 fixed-seed samples
+(`--samples 40`). One chain transient takes about a minute on one core. The slow and fast
+corners are judged by `signoff run`, and doc/failures.rst gives their figures where a change
+was made for them.
+
+| row | figure | limit | tt, schematic |
+|---|---|---|---|
+| chain_tt | whole chain with its logic, worst gain error of the five settings | ±0.25 dB | -0.0502 dB |
+| noise | input noise, 20 Hz to 20 kHz, 15 dB, idle | ≤ 7 uVrms | 6.67 uVrms |
+| thd | 3 dB, 1.6 Vpp differential output | ≤ -60 dB | -75.19 dB |
+| gain_idle | worst gain error, idle bias | ±0.25 dB | -0.0625 dB |
+| gain_full | worst gain error, full bias | ±0.25 dB | 0.0208 dB |
+| gain_mc | worst gain error over 40 mismatch samples | ±0.3 dB | -0.2242 dB |
+| psrr | lowest PSRR over 40 samples, tmode 0 and 1 | ≥ 50 dB | 70.45 dB |
+| offset_mc | largest output offset over 40 samples, tmode 0 and 1 | ±40 mV | -14.83 mV |
+| tm_settle | largest deviation from the final gain, 200 us after the tm edge | ≤ 0.1 dB | below 0.0001 dB (printed 0) |
+| idle_current | supply current at idle | ≤ 130 uA | 46.46 uA |
+| decay | added bias falls to 37% after a full-scale burst | 5 to 20 ms | 8.83 ms |
+| startup | outputs, inputs and x settled after power-up | ≤ 2000 us | 161.2 us |
+| stb_oa_dm | output amplifier, differential phase margin | ≥ 45 deg | 66.75 deg |
+| stb_oa_cm | output amplifier, common-mode phase margin | ≥ 45 deg | 52.39 deg |
+| stb_cmfb | summing-node common-mode loop phase margin | ≥ 45 deg | 90.90 deg |
+| stb_fvf | FVF loop phase margin, worst setting | ≥ 45 deg | 51.21 deg |
+| precharge (own) | inputs against vicm as reset ends | ≤ 20 mV | 4.71 mV |
+| atest_normal (own) | test pin in normal mode | ≤ 5 mV | 0.0000017 mV |
+| atest_slope (own) | test pin against env in test mode | 0.8 to 1.2 | 0.925 |
+
+The model rows (model_noise, speech_current) and the logic rows (logic_bench, flow_violations,
+flow_setup, flow_hold) have no bench yet and stand in signoff/pending.
 
 ## Blocks
 
