@@ -234,13 +234,15 @@ def power_up(directory):
         np.abs(inp - vicm) <= 20e-3,
         np.abs(inn - vicm) <= 20e-3,
     ]
+    # distance of each FVF source node inside its window, bottom and top; negative is outside
+    window_margins = []
     for x, y in ((x_p, y_p), (x_n, y_n)):
-        conditions += [x >= y + X_MARGIN_LOW, x <= vdd - X_HEADROOM_HIGH]
+        window_margins += [x - y - X_MARGIN_LOW, vdd - X_HEADROOM_HIGH - x]
+    conditions += [margin >= 0 for margin in window_margins]
     print(f"x_p_final_v = {float(np.mean(x_p[tail])):.4f}")
     print(f"x_n_final_v = {float(np.mean(x_n[tail])):.4f}")
-    margin = min(float(np.min(x[tail] - y[tail] - X_MARGIN_LOW)) for x, y in ((x_p, y_p), (x_n, y_n)))
-    headroom = min(float(np.min(vdd[tail] - X_HEADROOM_HIGH - x[tail])) for x in (x_p, x_n))
-    print(f"x_window_mv = {1e3 * min(margin, headroom):.1f}")
+    inside = min(float(np.min(margin[tail])) for margin in window_margins)
+    print(f"x_window_mv = {1e3 * inside:.1f}")
     settled = settle_time(time, conditions)
     if settled is None or abs(final_p - target) > 50e-3 or abs(final_n - target) > 50e-3:
         settled = float(time[-1])

@@ -8,4 +8,3 @@ Vsel4 sel4 0 {vsup * (gain_code == 4)}
 Vtmode tmode 0 {vsup * tm_level}
 Vpre pre 0 {vsup * pre_level}
 Vtone_amp tone_amp 0 0
-
