@@ -5,23 +5,49 @@ Diam gain at 1 kHz, five settings, idle and full bias
 .include benches/include/fixture.inc
 .include benches/include/static_control.inc
 
+* The settings are switched with alter, so the netlist is read once.
+* From the fixture's guess, Newton alone does not converge on this chain, and gmin stepping
+* stalls and then fails. optran therefore goes straight to source stepping, which takes a third
+* to a half of the iterations. The transient fallback is off because the ac after it is wrong
+* (the coupling capacitors are still charging), so a point that does not converge stops the
+* run. A point must also land in the intended state, with the outputs and summing nodes within
+* 0.1 vsup of 0.45 vsup.
 .control
+optran 0 0 1 0 10u 0
+option keepopinfo
+let supply = @vsupply[dc]
 set err_idle = 0
 set err_full = 0
 foreach tm 0 1
+  let level = $tm * supply
+  alter vtmode dc = $&level
   foreach code 0 1 2 3 4
-    alterparam gain_code = $code
-    alterparam tm_level = $tm
-    reset
+    foreach bit 0 1 2 3 4
+      if $bit = $code
+        alter vsel{$bit} dc = $&supply
+      else
+        alter vsel{$bit} dc = 0
+      end
+    end
     ac lin 1 1k 1k
+
+    * operating point in the intended state
+    let levels = vector(4)
+    let levels[0] = op1.outp
+    let levels[1] = op1.outn
+    let levels[2] = op1.xcore.sum_p
+    let levels[3] = op1.xcore.sum_n
+    let off = vecmax(abs(levels - 0.45 * supply))
+    if off > 0.1 * supply
+      echo "Error: gain operating point at tm $tm code $code is $&off V away from 0.45 vsup"
+    end
+
     let ratio = (v(outp) - v(outn)) / (v(inp) - v(inn))
     let gain = db(ratio)
     let phase = 180 / pi * ph(ratio)
     let err = real(gain) - 3 * ($code + 1)
     echo "gain_tm{$tm}_code{$code}_db = $&err"
     echo "phase_tm{$tm}_code{$code}_deg = $&phase"
-    let sense = 1e9 * (@m.xcore.xgm.xcore.xs{$code}_p.xns.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xgm.xcore.xs{$code}_p.xps.msky130_fd_pr__pfet_01v8[id])
-    echo "sense_tm{$tm}_code{$code}_na = $&sense"
     if $tm = 0
       let previous = $err_idle
       if abs(err) > abs(previous)
@@ -33,6 +59,7 @@ foreach tm 0 1
         set err_full = "$&err"
       end
     end
+    destroy all
   end
 end
 let idle = $err_idle

@@ -5,28 +5,51 @@ Diam input-referred PSRR at 217 Hz, 15 dB, supply 50 mV inside its range
 .include benches/include/fixture.inc
 .include benches/include/static_control.inc
 
-* The signal gain and the supply's path to the output are taken in two runs, with the other
-* source's ac value at zero. Reset undoes an alter, so each alter follows its reset.
+* The signal gain (source 0) and the supply's path to the output (source 1) are taken in two
+* runs, with the other source's ac value at zero. Operating points are found and checked as in
+* gain.sp.
 .control
+optran 0 0 1 0 10u 0
+option keepopinfo
+let supply = @vsupply[dc]
 set worst = 1000
 foreach tm 0 1
-  alterparam tm_level = $tm
-  alterparam vsup_ac = 0
-  reset
-  alter @vsig[acmag] = 0.5
-  ac lin 1 217 217
-  let signal_gain = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))
-  set keep_gain = "$&signal_gain"
-  alterparam vsup_ac = 1
-  reset
-  alter @vsig[acmag] = 0
-  ac lin 1 217 217
-  let supply_gain = abs((v(outp) - v(outn)) / v(vsupply))
-  let psrr = db($keep_gain / supply_gain)
-  echo "psrr_tm{$tm}_db = $&psrr"
-  let previous = $worst
-  if psrr < previous
-    set worst = "$&psrr"
+  let level = $tm * supply
+  alter vtmode dc = $&level
+  foreach source 0 1
+    if $source = 0
+      alter @vsig[acmag] = 0.5
+      alter @vsupply[acmag] = 0
+    else
+      alter @vsig[acmag] = 0
+      alter @vsupply[acmag] = 1
+    end
+    ac lin 1 217 217
+
+    * operating point in the intended state
+    let levels = vector(4)
+    let levels[0] = op1.outp
+    let levels[1] = op1.outn
+    let levels[2] = op1.xcore.sum_p
+    let levels[3] = op1.xcore.sum_n
+    let off = vecmax(abs(levels - 0.45 * supply))
+    if off > 0.1 * supply
+      echo "Error: psrr operating point at tm $tm source $source is $&off V away from 0.45 vsup"
+    end
+
+    if $source = 0
+      let signal_gain = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))
+      set keep_gain = "$&signal_gain"
+    else
+      let supply_gain = abs((v(outp) - v(outn)) / v(vsupply))
+      let psrr = db($keep_gain / supply_gain)
+      echo "psrr_tm{$tm}_db = $&psrr"
+      let previous = $worst
+      if psrr < previous
+        set worst = "$&psrr"
+      end
+    end
+    destroy all
   end
 end
 let psrr = $worst

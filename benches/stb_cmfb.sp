@@ -1,5 +1,6 @@
 Diam summing-node common-mode loop gain, idle and full bias
 .include circuits/diam_cmfb.spice
+.include circuits/diam_gm.spice
 .param tm_level=0
 
 * supply through 1 Ohm, bias current from its own supply

@@ -25,14 +25,21 @@ Rsource_n src_n 0 1k
 Ccouple_p src_p inp 100n
 Ccouple_n src_n inn 100n
 
-Xgm vdd 0 inp inn sum_p sum_n rep_p rep_n ibst vbn sel0 sel1 sel2 sel3 sel4 pre
-+ x_p x_n y_p y_n yg_p yg_n vicm diam_gm_core
-* signoff includes a cell file only for an instance of the cell, so an unpowered copy of
-* diam_gm brings in diam_gm_core
-Xcell_file 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 diam_gm
+Xcore vdd 0 inp inn x_p x_n y_p y_n yg_p yg_n f_p f_n sum_p sum_n rep_p rep_n vbn
++ sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 diam_gm_core
+Xbias vdd 0 inp inn x_p x_n y_p y_n f_p f_n sum_p sum_n ibst vbn
++ sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 pre vicm diam_gm_bias
 
-Cw_y_p y_p 0 10f
-Cw_y_n y_n 0 10f
+* wires between core and bias, as in diam_gm
+Cw_x_p x_p 0 20f
+Cw_x_n x_n 0 20f
+Cw_f_p f_p 0 20f
+Cw_f_n f_n 0 20f
+Cw_inp inp 0 15f
+Cw_inn inn 0 15f
+* the wire that joins y to yg in diam_gm, on the y side of the probe
+Cw_y_p y_p 0 25f
+Cw_y_n y_n 0 25f
 
 * loop opened between M1 drain (y) and the M2, M3, M4 gates (yg)
 Vi_p yg_p y_p dc 0 ac 0

@@ -1,5 +1,6 @@
 Diam output amplifier loop gain, differential and common mode, idle and full bias
 .include circuits/diam_oa.spice
+.include circuits/diam_gm.spice
 .param tm_level=0
 
 * supply through 1 Ohm, bias current from its own supply

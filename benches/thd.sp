@@ -17,8 +17,22 @@ Vgain2 gain2 0 0
 * tone from 0.2 ms; the envelope settles within its attack time, the FFT takes 2.5 to 4.5 ms
 Vtone_amp tone_amp 0 pwl(0 0 0.2m 0 0.21m {vin_peak})
 
+* output stage currents, p side: quiescent before the tone, and the least during it
+.save v(inp) v(inn) v(outp) v(outn) i(vload_p) i(vload_n)
+.save @m.xcore.xoa.xamp.xcore.xon_p.msky130_fd_pr__nfet_01v8[id]
+.save @m.xcore.xoa.xamp.xcore.xop_p.msky130_fd_pr__pfet_01v8_lvt[id]
+
 .control
 tran 1u 4.5m 0 1u
+let ion = abs(@m.xcore.xoa.xamp.xcore.xon_p.msky130_fd_pr__nfet_01v8[id])
+let iop = abs(@m.xcore.xoa.xamp.xcore.xop_p.msky130_fd_pr__pfet_01v8_lvt[id])
+meas tran ion_q find ion at=0.15m
+meas tran ion_least min ion from=2.5m to=4.5m
+meas tran iop_least min iop from=2.5m to=4.5m
+let iq_ua = 1e6 * ion_q
+let least_ua = 1e6 * min(ion_least, iop_least)
+echo "out_iq_ua = $&iq_ua"
+echo "out_least_ua = $&least_ua"
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 wrdata thd.txt vin vout

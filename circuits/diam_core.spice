@@ -1,4 +1,5 @@
 * Diam core: the five blocks and the master bias diode
+.include diam_gm.spice
 .subckt diam_core vdd vss inp inn outp outn ibias atest sel0 sel1 sel2 sel3 sel4 tmode pre
 
 * master bias, 1 uA into ibias sets vbn for every mirror

@@ -148,12 +148,23 @@ def run_directory():
     return Path(directory)
 
 
+class Times(dict):
+    """Values read from a deck's windows file; a name the deck did not write fails."""
+
+    def __init__(self, path):
+        super().__init__()
+        self.path = path
+
+    def __missing__(self, name):
+        raise MeasureError(f"{self.path}: no value for {name!r}")
+
+
 def read_times(path):
     """Key = value lines that a deck writes to tell the post script its windows."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    values = {}
+    values = Times(path)
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
@@ -191,19 +202,6 @@ def thd(directory):
     print(f"thd_db = {thd_db(part_time, part_out, times['ftone']):.2f}")
 
 
-def tm_settle(directory):
-    times = read_times(directory / "tm_settle_windows.txt")
-    time, (vin, vout) = read_columns(directory / "tm_settle.txt", 2)
-    errors = []
-    for index in (0, 1):
-        edge = times[f"edge{index}"]
-        error = settle_error_db(time, vin, vout, times["ftone"], edge + times["delay"],
-                                times[f"stop{index}"])
-        print(f"err{index}_db = {error:.4f}")
-        errors.append(error)
-    print(f"err_db = {max(errors):.4f}")
-
-
 def settle_time(time, conditions):
     """Earliest time from which every condition (a boolean array over time) holds to the end."""
     held = np.logical_and.reduce(conditions)
@@ -215,42 +213,130 @@ def settle_time(time, conditions):
     return float(time[failing[-1] + 1])
 
 
-def power_up(directory):
-    """Start-up: outputs steady at the operating point, inputs at vicm, X inside its window.
+def x_window_margins(vdd, x_nodes, y_nodes):
+    """Distance of each FVF source node inside its window, bottom and top; negative is outside."""
+    margins = []
+    for x, y in zip(x_nodes, y_nodes):
+        margins += [x - y - X_MARGIN_LOW, vdd - X_HEADROOM_HIGH - x]
+    return margins
+
+
+def start_up(path, origin=0.0, figure="settle_us", replica=False):
+    """Start-up time from `origin`: outputs steady at the operating point, inputs at vicm, X
+    inside its window, and with `replica` the vicm replica's loop in regulation (its two inputs
+    within 10 mV, read from two more columns).
 
     An output that ends more than 50 mV from 0.45*vdd has latched or stalled, so the chain has
-    not started within the run, and the settle time printed is the whole run.
+    not started within the run, and the figure printed is the rest of the run.
     """
-    time, (outp, outn, inp, inn, vicm, x_p, x_n, y_p, y_n, vdd) = read_columns(
-        directory / "power_up.txt", 10)
+    count = 12 if replica else 10
+    time, columns = read_columns(path, count)
+    outp, outn, inp, inn, vicm, x_p, x_n, y_p, y_n, vdd = columns[:10]
+    if not time[0] <= origin < time[-1] - 50e-6:
+        raise MeasureError(f"{path}: origin {origin:g} s is outside the record")
     tail = time >= time[-1] - 50e-6
     final_p, final_n = float(np.mean(outp[tail])), float(np.mean(outn[tail]))
     target = 0.45 * float(np.mean(vdd[tail]))
     print(f"outp_final_v = {final_p:.4f}")
     print(f"outn_final_v = {final_n:.4f}")
+    print(f"vicm_final_v = {float(np.mean(vicm[tail])):.4f}")
+    margins = x_window_margins(vdd, (x_p, x_n), (y_p, y_n))
     conditions = [
         np.abs(outp - final_p) <= 20e-3,
         np.abs(outn - final_n) <= 20e-3,
         np.abs(inp - vicm) <= 20e-3,
         np.abs(inn - vicm) <= 20e-3,
-    ]
-    # distance of each FVF source node inside its window, bottom and top; negative is outside
-    window_margins = []
-    for x, y in ((x_p, y_p), (x_n, y_n)):
-        window_margins += [x - y - X_MARGIN_LOW, vdd - X_HEADROOM_HIGH - x]
-    conditions += [margin >= 0 for margin in window_margins]
+    ] + [margin >= 0 for margin in margins]
+    if replica:
+        sense, level = columns[10:12]
+        conditions.append(np.abs(sense - level) <= 10e-3)
+        print(f"replica_err_mv = {1e3 * float(np.mean((sense - level)[tail])):.1f}")
     print(f"x_p_final_v = {float(np.mean(x_p[tail])):.4f}")
     print(f"x_n_final_v = {float(np.mean(x_n[tail])):.4f}")
-    inside = min(float(np.min(margin[tail])) for margin in window_margins)
+    inside = min(float(np.min(margin[tail])) for margin in margins)
     print(f"x_window_mv = {1e3 * inside:.1f}")
-    settled = settle_time(time, conditions)
+
+    after = time >= origin
+    settled = settle_time(time[after], [condition[after] for condition in conditions])
     if settled is None or abs(final_p - target) > 50e-3 or abs(final_n - target) > 50e-3:
         settled = float(time[-1])
-        print("power_up: not started within the run", file=sys.stderr)
-    print(f"settle_us = {1e6 * settled:.1f}")
+        print(f"{path.name}: not started within the run", file=sys.stderr)
+    print(f"{figure} = {1e6 * (settled - origin):.1f}")
 
 
-POSTS = {"chain": chain, "thd": thd, "tm_settle": tm_settle, "power_up": power_up}
+def power_up(directory):
+    start_up(directory / "power_up.txt")
+
+
+def power_up_slow(directory):
+    """Start-up counted from the end of a slow supply ramp; the deck writes where that is."""
+    times = read_times(directory / "power_up_slow_windows.txt")
+    start_up(directory / "power_up_slow.txt", times["origin"])
+
+
+def low_state(directory):
+    """Recovery from a start with the summing nodes, vicm and the outputs at vss: the start-up
+    conditions, and the vicm replica back in regulation."""
+    start_up(directory / "low_state.txt", figure="recover_us", replica=True)
+
+
+def average(time, signal, start, stop):
+    """Time average of a signal from start to stop, linear between samples."""
+    if start < time[0] - 1e-12 or stop > time[-1] + 1e-12 or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the record "
+                           f"{time[0]:g} to {time[-1]:g} s")
+    inner = (time > start) & (time < stop)
+    part_time = np.concatenate([[start], time[inner], [stop]])
+    part = np.interp(part_time, time, signal)
+    return float(np.trapezoid(part, part_time) / (stop - start))
+
+
+def bias_fraction(idle, test_mode, full):
+    """Share of the step from idle to full bias that the test mode gives: 1 is full bias, 0 a
+    dead test mode."""
+    if not full - idle > 0:
+        raise MeasureError(f"full-bias current {1e6 * full:.2f} uA is not above idle "
+                           f"{1e6 * idle:.2f} uA")
+    return (test_mode - idle) / (full - idle)
+
+
+def tm_settle(directory):
+    """Gain settling after each tm edge, and the supply current that the test mode draws.
+
+    The currents are averaged over `idle` before each edge, over `span` from `delay` after it,
+    and over the full-bias window after a normal-mode full-scale burst.
+    """
+    times = read_times(directory / "tm_settle_windows.txt")
+    time, (vin, vout, idd, env) = read_columns(directory / "tm_settle.txt", 4)
+    frequency, delay = times["ftone"], times["delay"]
+
+    full = average(time, idd, times["full_start"], times["full_stop"])
+    print(f"full_ua = {1e6 * full:.2f}")
+    print(f"env_full_v = {average(time, env, times['full_start'], times['full_stop']):.4f}")
+
+    errors, fractions = [], []
+    for index in (0, 1):
+        edge, stop = times[f"edge{index}"], times[f"stop{index}"]
+        part_time, (part_out,) = window(time, [vout], stop - 1 / frequency, stop)
+        amplitude, _, _ = sine_fit(part_time, part_out, frequency)
+        print(f"vout{index}_peak_mv = {1e3 * amplitude:.2f}")
+        error = settle_error_db(time, vin, vout, frequency, edge + delay, stop)
+        print(f"err{index}_db = {error:.4f}")
+        errors.append(error)
+
+        idle = average(time, idd, edge - times["idle"], edge)
+        test_mode = average(time, idd, edge + delay, edge + delay + times["span"])
+        fraction = bias_fraction(idle, test_mode, full)
+        print(f"idle{index}_ua = {1e6 * idle:.2f}")
+        print(f"tm{index}_ua = {1e6 * test_mode:.2f}")
+        print(f"tm{index}_fraction = {fraction:.4f}")
+        fractions.append(fraction)
+    print(f"err_db = {max(errors):.4f}")
+    print(f"tm_fraction = {min(fractions):.4f}")
+
+
+POSTS = {"chain": chain, "thd": thd, "tm_settle": tm_settle, "power_up": power_up,
+         "power_up_slow": power_up_slow, "low_state": low_state}
 
 
 def main(argv):

@@ -186,3 +186,149 @@ where a case was wrong, the reason is given.
      - Wrong: the small PMOS is the 0.5 uA class-AB bias source. The output PMOS is 60 um wide
        (6 fingers, lvt).
      - thd at ff_1v98_70c (prints load_peak_ua)
+
+Review of the first cut at its corners
+--------------------------------------
+
+The first cut was read again at the corners, with its waveforms, and run at crossings of the
+specification's ranges that the three first corners do not reach. Each finding has the run or row
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - Fast transistors with high resistors, 1.62 V and 70 C: THD -42.9 dB, noise 7.50 uVrms and
+       the worst of 40 idle gain errors at 15 dB -0.319 dB.
+     - blocks thd, noise, gain_mc
+     - A fourth locked corner, ff_1v62_70c_rh, at which the mismatch rows run too. THD: x now
+       follows the M2 threshold through a ratio-only replica, wider source units and balanced
+       boost units (doc/failures.rst). Noise: open after three attempts, listed with its best
+       figure.
+     - every row at ff_1v62_70c_rh; noise in signoff/pending
+   * - E2
+     - The other crossings of the ranges were never run.
+     - hides a miss
+     - `make crossings` runs the short benches at 16 points and the mismatch benches at the
+       eight 1.62 V points. Misses are listed.
+     - doc/crossings.rst
+   * - E3
+     - thd at ss_1v62_0c shows a step of about 1 mV in the output error at every zero crossing,
+       taken for the class-AB crossover.
+     - erodes thd
+     - The step is not the crossover: a quiescent current raised from 4.1 to 6.2 uA left thd at
+       ss_1v62_0c unchanged (-60.7 to -60.5 dB). The error follows the boost feeds, whose
+       output resistance carries the envelope's ripple into the force nodes; the boost units
+       were resized for it. The output stage never cuts off: thd prints its quiescent current
+       and the least current of either device during the tone.
+     - thd at every corner (out_iq_ua, out_least_ua)
+   * - E4
+     - No row shows that test mode holds the bias at maximum.
+     - hides a dead test mode
+     - Row tm_current on the supply current 200 us after the tm edge, read with a tone inside
+       the dead zone, as a share of the step from idle to normal-mode full bias. A copy of the
+       test mux on its own ammeter takes the mux's test-mode follower current out of the figure.
+       The planted fault with the clamp's switch gate on vss must fail it.
+     - tm_current at every corner; fault env_clamp_without_tmode
+   * - E5
+     - Noise 6.974 uVrms at ff_1v98_70c against 7 before extraction.
+     - blocks noise once drawn
+     - The breakdown by device group is in doc/noise.rst. The extracted core adds almost
+       nothing (6.98 uVrms at ff_1v98_70c). The 6.6 uVrms aim is not met at ff_1v98_70c or
+       ff_1v62_70c_rh.
+     - noise at every corner, extracted
+   * - E6
+     - Idle current is about half the full-bias current, and no table says where it goes.
+     - threatens speech_current
+     - Idle current by block at tt is in the README (benches/blocks/idle_split.sp). The model's
+       speech_ratio comes with the model.
+     - idle_split; model bench (pending)
+   * - E7
+     - The benches start the chain through .nodeset and .ic, and power_up ramps in 20 us only.
+     - hides a dead chip
+     - Row startup_slow: a 5 ms ramp with reset released 1 ms after it. Row low_state: a start
+       with the summing nodes, vicm and the outputs at vss, judged on the start-up conditions
+       and on the vicm replica's loop. The outputs leave the low state at once, but vicm takes
+       about 0.2 s, so low_state is missed and listed; a start-up path for vicm is not built.
+     - startup_slow, low_state at every corner; low_state in signoff/pending
+   * - E8
+     - atest_normal looked at the pin only at idle.
+     - hides a leaking mux
+     - The atest bench runs a full-scale burst in normal mode, and atest_normal takes the
+       largest magnitude over idle and the burst.
+     - atest_normal at every corner
+   * - F1
+     - Extraction renumbers devices and drops inner subcircuits, so probes of the core void met
+       rows.
+     - blocks the drawn core
+     - diam_gm_core keeps y and yg apart as pins; diam_gm joins them with a wire-load estimate,
+       and stb_fvf opens the loop between the two leaves. The sense-current probe left gain.sp
+       for the block bench gm_ac.sp, which runs on the schematic.
+     - stb_fvf and gain at every corner on the extracted core
+   * - F2
+     - A test-mode current read with a loud tone passes with a dead test mode.
+     - hides a dead test mode
+     - The tone in tm_settle gives 25 mV peak out, inside the 39 to 45 mV dead zone, for both the
+       current and the gain figure.
+     - tm_current, tm_settle
+   * - F3
+     - Crossings run without mismatch cannot find a mismatch miss.
+     - hides a miss
+     - gain, offset and psrr run 40 seeds at the eight 1.62 V crossings.
+     - doc/crossings.rst
+   * - F4
+     - The model's current has no output-stage term, and the speech level is not stated.
+     - skews speech_current
+     - Left for the model.
+     - model bench (pending)
+   * - F5
+     - signoff/diam_gm.toml cannot include the locked limits file.
+     - blocks the analog configuration
+     - diam_gm.toml has the four corners typed in and one row of its own, gm_core.
+     - `signoff run signoff/diam_gm.toml`
+
+Review of the changes for the fourth corner
+-------------------------------------------
+
+The changes above (vicm reference, source and boost units, compensation, the split of diam_gm,
+the new rows) went to one fresh reviewer with the specification and the plan. It worked cases
+by hand and ran no simulation. Its three findings are entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - The test mux's follower load draws about 11 uA in test mode only, so tm_current read
+       1.27 at tt, and a clamp that lost one of its four legs still read 1.02 and passed.
+     - hides a fault
+     - The mux copy in tm_settle takes both muxes' current out of the figure: 1.02 at tt, and a
+       clamp with one leg shorted reads 0.775 (scratch run at tt).
+     - tm_current at every corner
+   * - G2
+     - The low-state row judged only the outputs, which the output amplifier's own loop sets,
+       while vicm stayed near 0.15 V and x outside its window.
+     - hides a fault
+     - The row now requires the start-up conditions and the replica's two inputs within 10 mV,
+       so it is missed. vicm can rise only on the error amplifier's 0.5 uA into 200 nF of
+       coupling capacitors. A start-up path that drives vicm is still to be built.
+     - low_state (pending)
+   * - G3
+     - The replica's level shift was a mirrored current through a resistor, so x moved 53 mV
+       with the resistor corner, the wrong way for both ends of the window.
+     - erodes margin
+     - The replica holds x_r - y_r at 5/11 of vdd - y_r by a ratio of res_high_po units. At the
+       crossing ss, 1.62 V, 0 C with low resistors thd went from -52.3 to -59.1 dB, and at ff,
+       1.62 V, 70 C with low resistors from -54.1 to -61.9 dB (scratch runs).
+     - thd at every corner; doc/crossings.rst

@@ -201,3 +201,93 @@ Idle gain at ff lost to the M1 sinks
   degrees (run s3.stb_fvf.ff_1v98_70c). thd at ff, most likely from the narrower bottom of x's window,
   went from -80.99 to -69.28 dB, and at ss it improved from -63.5 to -65.38 dB (runs
   s3.thd.CORNER).
+
+Distortion at fast transistors, high resistors, 1.62 V and 70 C
+---------------------------------------------------------------
+
+:Seen: thd gave -42.85 dB at ff_1v62_70c_rh (schematic, first run of this corner), with HD3 at
+  -44 dB and HD5 close behind.
+:Cause: at the positive swing peak x and the force node came within 0.334 V and 0.325 V of vdd.
+  The top sources lose 0.19 V across their degeneration there (resistors high and hot), so the
+  source devices had 0.14 to 0.16 V left and their current followed the swing: 16 nA of HD3 from
+  the top sources of one side, 7 nA from the feeds and 18 nA from the boost feeds, against
+  6.25 uA of output current. The vicm replica placed x at 0.45 vdd plus a resistor drop, which
+  rises with the resistor corner while the top of the window falls.
+:Fix: in four steps, each run with `signoff sim ... thd` at ss_1v62_0c and ff_1v62_70c_rh (scratch
+  folders, not kept):
+
+  #. The replica compares with a tap a quarter of the way from its M2 gate to vdd, so x follows
+     the M2 threshold: x fell 37 mV at ff_1v62_70c_rh and rose 25 mV at ss_1v62_0c. thd -51.7 dB
+     at ff_1v62_70c_rh but -59.1 dB at ss_1v62_0c, where the top of the window is as tight.
+  #. The 0.5 uA source unit went from W/L 8/8 to 16/4 at the same area: -56.4 and -64.3 dB.
+  #. The boost unit went from 128/8 to 256/4 and its degeneration from 0.15 V down: with 20,
+     27 and 31 um of resistor, ff_1v62_70c_rh gave -64.8, -62.8 and -61.4 dB and ss_1v62_0c
+     -58.4, -60.7 and -61.9 dB. Less degeneration frees the force node at 70 C and lowers the
+     unit's output resistance, which is what limits it at 0 C.
+  #. The boost unit is 180/6 with 24 um of resistor: -64.5 dB at ff_1v62_70c_rh and -64.1 dB at
+     ss_1v62_0c. A 256/8 unit gave -66.4 dB at ss_1v62_0c, but its thd transient at the ff corners
+     ran more than five times as long and was stopped, so it was not kept.
+
+  #. The replica's level shift became a ratio of res_high_po units (design review G3), which
+     moved x by 53 mV less across the resistor corners: -69.1 dB at ff_1v62_70c_rh and -62.0 dB
+     at ss_1v62_0c on the extracted core (run full1), and at the crossings with low resistors
+     -59.1 dB at ss, 1.62 V, 0 C (from -52.3) and -61.9 dB at ff, 1.62 V, 70 C (from -54.1).
+
+  The margin is 2 dB at ss_1v62_0c, short of the 6 dB aimed for, because at 1.62 V and 0 C the
+  window for x is short at both ends. A class-AB
+  quiescent current raised from 4.1 to 6.2 uA at ss_1v62_0c (output stage translinear diodes
+  two thirds as wide) left thd there at -60.5 dB against -60.7 dB, and a hold capacitor twice as
+  large left it at -61.9 dB, so neither was kept.
+
+Noise at fast transistors, high resistors, 1.62 V and 70 C
+----------------------------------------------------------
+
+:Seen: noise gave 7.50 uVrms at ff_1v62_70c_rh against 7 (schematic), and 7.53 uVrms on the
+  extracted core after the distortion fixes above.
+:Cause: the breakdown in doc/noise.rst. At 70 C with high resistors, M1's thermal noise at 4 uA,
+  the M1 sinks, R1 itself and M2 with M3 each give 2.3 to 3.6 uVrms. Every one of them is set by
+  the impedance level (R1 = 20 kOhm at 15 dB) or by M1's current.
+:Fix: not found yet. Three attempts, each a `signoff sim ... noise gain` run at ff_1v62_70c_rh:
+
+  #. Output amplifier input pair at four times the area (80/2 in eight fingers): 7.447 uVrms,
+     and the output amplifier's differential phase margin fell from 73.5 to 62.8 degrees. Not kept.
+  #. M2 and M3 at 1.0 uA idle rather than 1.5 (one feed and one cancel unit fewer a side):
+     7.278 uVrms, but the idle gain error went to -0.337 dB, since y fell and left the M1 sinks
+     without headroom. Not kept.
+  #. M1 at 6 uA (twelve top sources and twelve sink legs a side): 7.480 uVrms, idle gain error
+     -0.190 dB. M1's thermal noise falls, but the sinks' and top sources' noise rises with their
+     current. Not kept.
+
+  Halving R1 and RF would lower every term but M1's by about 3 dB; it doubles the signal
+  currents and the full-bias current, and changes the plan, so it is left for a later issue.
+  The row stands in signoff/pending with its best figure.
+
+Phase margin of the FVF loop on the extracted core
+--------------------------------------------------
+
+:Seen: stb_fvf gave 45.8 degrees at ff_1v62_70c_rh once the core was extracted (47.2 on the
+  schematic), in the common-mode loop at full bias.
+:Cause: the 30 um zero-nulling resistor put the compensation zero low enough to add phase lag
+  near the 4 MHz crossover of the common-mode loop.
+:Fix: the resistor is 5 um. On the schematic the margin at ff_1v62_70c_rh went from 47.2 to
+  67.4 degrees (15 um gave 56.8 and 60 um 38.8).
+
+Probes rewritten under the drawn core
+-------------------------------------
+
+:Seen: with the core's layout key set, every deck that probed a net below the chain, such as
+  v(xcore.xgm.vicm), failed: signoff had rewritten it to v(xcore.xgm_vicm).
+:Cause: the core's instance inside diam_gm was named xcore, the same as the chain's instance in
+  the fixture, and signoff flattens every probe path that starts with the drawn cell's instance
+  name.
+:Fix: the core's instance is xfvf, so no bench path starts with it.
+
+Per-device noise totals from ngspice
+------------------------------------
+
+:Seen: the integrated per-device entries of ngspice's noise2 plot summed to about 4e6 times the
+  square of inoise_total, and put the feedback resistors level with R1.
+:Cause: those entries are not on the scale of inoise_total (not looked into further).
+:Fix: the breakdown in doc/noise.rst integrates the per-device densities of the noise1 plot
+  over the band, referred to the input by the gain at each frequency. Their sum comes within 1%
+  of the total.

@@ -226,3 +226,194 @@ def test_power_up_x_outside_window_is_not_settled(tmp_path, monkeypatch, capsys)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure", "power_up"]) == 0
     assert "settle_us = 2500.0" in capsys.readouterr().out
+
+
+def test_power_up_slow_counts_from_its_origin(tmp_path, monkeypatch, capsys):
+    power_up_record(tmp_path, 0.81)
+    (tmp_path / "power_up.txt").rename(tmp_path / "power_up_slow.txt")
+    (tmp_path / "power_up_slow_windows.txt").write_text("origin = 0.5e-3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "power_up_slow"]) == 0
+    settle = float(capsys.readouterr().out.split("settle_us = ")[1])
+    assert settle == pytest.approx(1e3 * 0.2 * math.log(0.81 / 0.02) - 500, abs=2)
+
+
+def test_power_up_slow_settled_before_origin_reads_zero(tmp_path, monkeypatch, capsys):
+    power_up_record(tmp_path, 0.81)
+    (tmp_path / "power_up.txt").rename(tmp_path / "power_up_slow.txt")
+    (tmp_path / "power_up_slow_windows.txt").write_text("origin = 1.5e-3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "power_up_slow"]) == 0
+    assert "settle_us = 0.0" in capsys.readouterr().out
+
+
+def test_power_up_slow_latched_reads_rest_of_run(tmp_path, monkeypatch, capsys):
+    power_up_record(tmp_path, 0.0)
+    (tmp_path / "power_up.txt").rename(tmp_path / "power_up_slow.txt")
+    (tmp_path / "power_up_slow_windows.txt").write_text("origin = 0.5e-3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "power_up_slow"]) == 0
+    assert "settle_us = 2000.0" in capsys.readouterr().out
+
+
+def test_power_up_slow_without_origin_fails(tmp_path, monkeypatch):
+    power_up_record(tmp_path, 0.81)
+    (tmp_path / "power_up.txt").rename(tmp_path / "power_up_slow.txt")
+    (tmp_path / "power_up_slow_windows.txt").write_text("start = 0.5e-3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "power_up_slow"]) == 1
+
+
+def test_power_up_slow_origin_past_the_record_fails(tmp_path, monkeypatch):
+    power_up_record(tmp_path, 0.81)
+    (tmp_path / "power_up.txt").rename(tmp_path / "power_up_slow.txt")
+    (tmp_path / "power_up_slow_windows.txt").write_text("origin = 3e-3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "power_up_slow"]) == 1
+
+
+# recovery from the low state
+
+def low_state_record(tmp_path, final_out, tau=0.1e-3, replica_error=0.0):
+    time = np.linspace(0, 2.5e-3, 2501)
+    rise = 1 - np.exp(-time / tau)
+    vdd = np.full_like(time, 1.8)
+    vicm = 0.5 * rise
+    level = np.full_like(time, 0.8)
+    columns = [final_out * rise, final_out * rise, vicm.copy(), vicm.copy(), vicm,
+               np.full_like(time, 1.0), np.full_like(time, 1.0), np.full_like(time, 0.40),
+               np.full_like(time, 0.40), vdd, level + replica_error * (1 - rise), level]
+    write_pairs(tmp_path / "low_state.txt", time, *columns)
+
+
+def test_low_state_recovers(tmp_path, monkeypatch, capsys):
+    low_state_record(tmp_path, 0.81)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "low_state"]) == 0
+    out = capsys.readouterr().out
+    recovered = float(out.split("recover_us = ")[1])
+    # 20 mV of 0.81 V: t = 0.1 ms * ln(0.81 / 0.02)
+    assert recovered == pytest.approx(1e3 * 0.1 * math.log(0.81 / 0.02), abs=2)
+    assert "vicm_final_v = 0.5000" in out
+    assert "x_window_mv = 450.0" in out
+
+
+def test_low_state_output_at_half_level_is_not_recovered(tmp_path, monkeypatch, capsys):
+    low_state_record(tmp_path, 0.405)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "low_state"]) == 0
+    assert "recover_us = 2500.0" in capsys.readouterr().out
+
+
+def test_low_state_held_low_is_not_recovered(tmp_path, monkeypatch, capsys):
+    low_state_record(tmp_path, 0.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "low_state"]) == 0
+    assert "recover_us = 2500.0" in capsys.readouterr().out
+
+
+def test_low_state_without_waveform_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "low_state"]) == 1
+
+def test_low_state_replica_out_of_regulation_is_not_recovered(tmp_path, monkeypatch, capsys):
+    # replica inputs 3 V apart at the start, decaying with the outputs' time constant:
+    # inside 10 mV after 0.1 ms * ln(3 / 0.01), later than the outputs' 20 mV band
+    low_state_record(tmp_path, 0.81, replica_error=-3.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "low_state"]) == 0
+    recovered = float(capsys.readouterr().out.split("recover_us = ")[1])
+    assert recovered == pytest.approx(1e3 * 0.1 * math.log(3.0 / 0.01), abs=2)
+    assert recovered > 1e3 * 0.1 * math.log(0.81 / 0.02) + 5
+
+
+def test_low_state_with_replica_columns_missing_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 2.5e-3, 2501)
+    write_pairs(tmp_path / "low_state.txt", time, *[np.zeros_like(time)] * 10)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "low_state"]) == 1
+
+
+
+# test-mode current
+
+def test_average_of_a_ramp_is_its_midpoint():
+    time = np.linspace(0, 1e-3, 1001)
+    assert measure.average(time, 2 * time, 0.2e-3, 0.4e-3) == pytest.approx(0.6e-3, rel=1e-3)
+
+
+def test_average_outside_record_fails():
+    time = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.average(time, time, 0.9e-3, 1.2e-3)
+
+
+def test_bias_fraction_known_values():
+    assert measure.bias_fraction(46.5e-6, 86.1e-6, 90.5e-6) == pytest.approx(0.9)
+    assert measure.bias_fraction(46.5e-6, 46.5e-6, 90.5e-6) == pytest.approx(0.0)
+    assert measure.bias_fraction(46.5e-6, 134.5e-6, 90.5e-6) == pytest.approx(2.0)
+
+
+def test_bias_fraction_with_full_below_idle_fails():
+    with pytest.raises(measure.MeasureError, match="not above idle"):
+        measure.bias_fraction(-46.5e-6, -86.1e-6, -90.5e-6)
+    with pytest.raises(measure.MeasureError, match="not above idle"):
+        measure.bias_fraction(90.5e-6, 86.1e-6, 46.5e-6)
+
+
+def tm_settle_record(tmp_path, test_mode_ua, full_ua=90.0, idle_ua=46.0):
+    time = np.linspace(0, 5e-3, 20001)
+    frequency = FREQUENCY
+    edges, stops = (0.3e-3, 2.9e-3), (2.3e-3, 4.9e-3)
+    vin = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    idd = np.full_like(time, idle_ua * 1e-6)
+    for edge, stop, level in zip(edges, stops, test_mode_ua):
+        on = (time >= edge) & (time < stop)
+        vin[on] = 0.0177 * np.sin(2 * math.pi * frequency * time[on])
+        vout[on] = vin[on] * 10 ** (3 / 20)
+        idd[on & (time >= edge + 20e-6)] = level * 1e-6
+    full = (time >= 2.4e-3) & (time < 2.6e-3)
+    idd[full] = full_ua * 1e-6
+    env = np.where(full, 0.52, 0.0)
+    write_pairs(tmp_path / "tm_settle.txt", time, vin, vout, idd, env)
+    (tmp_path / "tm_settle_windows.txt").write_text(
+        "ftone = 1000\ndelay = 200e-6\nspan = 10e-6\nidle = 50e-6\n"
+        "edge0 = 0.3e-3\nstop0 = 2.3e-3\nfull_start = 2.45e-3\nfull_stop = 2.55e-3\n"
+        "edge1 = 2.9e-3\nstop1 = 4.9e-3\n")
+
+
+def test_tm_settle_post_prints_worse_fraction(tmp_path, monkeypatch, capsys):
+    tm_settle_record(tmp_path, (90.0, 81.6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "tm_settle"]) == 0
+    out = capsys.readouterr().out
+    assert "tm0_fraction = 1.0000" in out
+    assert "tm_fraction = 0.8091" in out
+    assert "full_ua = 90.00" in out
+    assert "err_db = 0.0000" in out
+    assert "vout0_peak_mv = 25.00" in out
+
+
+def test_tm_settle_post_dead_test_mode_reads_zero(tmp_path, monkeypatch, capsys):
+    tm_settle_record(tmp_path, (46.0, 46.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "tm_settle"]) == 0
+    assert "tm_fraction = 0.0000" in capsys.readouterr().out
+
+
+def test_tm_settle_post_without_current_column_fails(tmp_path, monkeypatch):
+    tm_settle_record(tmp_path, (90.0, 90.0))
+    time, columns = measure.read_columns(tmp_path / "tm_settle.txt", 4)
+    write_pairs(tmp_path / "tm_settle.txt", time, *columns[:2])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "tm_settle"]) == 1
+
+
+def test_tm_settle_post_without_a_window_fails(tmp_path, monkeypatch, capsys):
+    tm_settle_record(tmp_path, (90.0, 90.0))
+    windows = tmp_path / "tm_settle_windows.txt"
+    windows.write_text(windows.read_text().replace("span = 10e-6\n", ""))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "tm_settle"]) == 1
+    assert "no value for 'span'" in capsys.readouterr().err

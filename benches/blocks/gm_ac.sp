@@ -1,4 +1,5 @@
 diam_gm alone: ladder gain at 1 kHz and operating point, five settings, idle and full bias
+.include circuits/diam_gm.spice
 .param gain_code=0 iboost=0
 
 Vdd vdd 0 {vdd}
@@ -47,13 +48,13 @@ foreach tm 0 1
     let runit = -0.8 / i(vunit)
     set runit = "$&runit"
     let idd = -i(vdd) * 1e6
-    let im2 = (@m.xgm.xcore.xm2_p0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xgm.xcore.xm2_p1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xgm.xcore.xm2_p2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xgm.xcore.xm2_p3.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
-    let isense = (@m.xgm.xcore.xs{$code}_p.xns.msky130_fd_pr__nfet_01v8[id] - @m.xgm.xcore.xs{$code}_p.xps.msky130_fd_pr__pfet_01v8[id]) * 1e9
+    let im2 = (@m.xgm.xfvf.xm2_p0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xgm.xfvf.xm2_p1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xgm.xfvf.xm2_p2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xgm.xfvf.xm2_p3.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+    let isense = (@m.xgm.xfvf.xs{$code}_p.xns.msky130_fd_pr__nfet_01v8[id] - @m.xgm.xfvf.xs{$code}_p.xps.msky130_fd_pr__pfet_01v8[id]) * 1e9
     let isum = (i(vsum_p) + i(vsum_n)) * 1e9
     let xp = v(xgm.x_p)
     let xn = v(xgm.x_n)
     let yp = v(xgm.y_p)
-    let fp = v(xgm.xcore.f_p)
+    let fp = v(xgm.f_p)
     let vi = v(xgm.vicm)
     echo "op_tm{$tm}_code{$code}: x_p $&xp x_n $&xn y_p $&yp f_p $&fp vicm $&vi im2_ua $&im2 isense_na $&isense isum_dc_na $&isum"
     echo "idd_tm{$tm}_code{$code}_ua = $&idd"

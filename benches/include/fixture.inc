@@ -2,8 +2,12 @@
 * Each deck sets vsup, vsup_start, vsup_ac and ftone, and drives the node tone_amp (differential
 * peak volts of the transient tone) with its own source.
 
-* supply through 1 Ohm, ramped from vsup_start over the first 20 us
-Vsupply vsupply 0 dc {vsup} ac {vsup_ac} pwl(0 {vsup_start} 20u {vsup})
+* Default supply ramp. A deck that needs another sets vsup_ramp after including this file,
+* because the last .param of a name wins.
+.param vsup_ramp=20u
+
+* supply through 1 Ohm, ramped from vsup_start over vsup_ramp
+Vsupply vsupply 0 dc {vsup} ac {vsup_ac} pwl(0 {vsup_start} {vsup_ramp} {vsup})
 Rsupply vsupply vdd 1
 
 * bias current from its own supply
@@ -38,7 +42,8 @@ Xcore vdd 0 inp inn outp outn ibias atest sel0 sel1 sel2 sel3 sel4 tmode pre dia
 * small-signal benches get a starting guess at the intended levels; the transients start with
 * the summing nodes at vcm and the hold node empty, as after reset. Whether the chain powers up
 * into the second solution is power_up's question; that bench starts its supply at 0 V, where
-* these levels are 0 V too.
+* these levels are 0 V too. low_state starts the chain in the low state with .ic lines of
+* its own after this file; the last .ic of a node wins.
 .nodeset v(outp)={0.45 * vsup_start} v(outn)={0.45 * vsup_start}
 .nodeset v(inp)={0.3 * vsup_start} v(inn)={0.3 * vsup_start} v(xcore.xgm.vicm)={0.3 * vsup_start}
 .nodeset v(xcore.sum_p)={0.45 * vsup_start} v(xcore.sum_n)={0.45 * vsup_start}
