@@ -71,10 +71,12 @@ xcm_p4 gn_p vcmg vss diam_oa_sink
 xcm_p5 gn_p vcmg vss diam_oa_sink
 xop_p outp gp_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xon_p outp gn_p vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* Miller capacitors 23 um square: at 20 um the common-mode loop had 44 degrees at ss, 1.62 V,
+* 0 C with low resistors and capacitors, where the capacitors are smallest.
 xrzn_p gn_p zn_p vss sky130_fd_pr__res_high_po w=0.35 l=22
-xccn_p zn_p outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccn_p zn_p outp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xrzp_p gp_p zp_p vss sky130_fd_pr__res_high_po w=0.35 l=22
-xccp_p zp_p outp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccp_p zp_p outp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * second stage, n side
 xtop_n gp_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -88,9 +90,9 @@ xcm_n5 gn_n vcmg vss diam_oa_sink
 xop_n outn gp_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xon_n outn gn_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xrzn_n gn_n zn_n vss sky130_fd_pr__res_high_po w=0.35 l=22
-xccn_n zn_n outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccn_n zn_n outn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xrzp_n gp_n zp_n vss sky130_fd_pr__res_high_po w=0.35 l=22
-xccp_n zp_n outn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccp_n zp_n outn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * output common-mode amplifier, 1 uA tail
 xct1 ctail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

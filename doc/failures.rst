@@ -291,3 +291,16 @@ Per-device noise totals from ngspice
 :Fix: the breakdown in doc/noise.rst integrates the per-device densities of the noise1 plot
   over the band, referred to the input by the gain at each frequency. Their sum comes within 1%
   of the total.
+
+Output amplifier common-mode margin with low capacitors
+-------------------------------------------------------
+
+:Seen: at the crossings ss, 1.62 V, 0 C and 70 C with low resistors and capacitors, stb_oa gave
+  44.0 and 44.8 degrees in the output common-mode loop against 45 (`make crossings`, extracted
+  core).
+:Cause: the second stage's Miller capacitors are smallest at the low capacitor corner, which
+  moves both loops' crossover up while the slow transistors keep the second poles low.
+:Fix: the Miller capacitors are 23 um square rather than 20. At ss, 1.62 V, 0 C with low
+  resistors the margins went from 52.6 to 59.7 degrees (differential) and 44.0 to 50.9 degrees
+  (common mode); the differential loop gain at 3 kHz fell from 59.6 to 57.8 dB. stb_oa and thd
+  were run again at all 16 crossings after the change.

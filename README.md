@@ -34,7 +34,9 @@ pin for the production tester.
 The transconductor core (diam_gm_core) is drawn and simulated as its Magic extraction with
 capacitance; every other block is its schematic with estimated wire loads. The figures below
 come from `signoff sim signoff/diam.toml BENCH --corner CORNER --samples 0` runs on this design
-(run folder full1, not kept); the mismatch rows are the worst of 40 fixed-seed samples from the
+(run folder full1, not kept). thd and the output amplifier's loops are from run oa_locked, after
+the last change to that amplifier's Miller capacitors; the other rows ran just before it. The
+mismatch rows are the worst of 40 fixed-seed samples from the
 sign-off run of .ci/run named below. A bold figure misses its limit and stands in
 signoff/pending.
 
@@ -52,8 +54,8 @@ signoff/pending.
 | idle_current | supply current at idle, uA | ≤ 130 (tt) | 46.5 | 42.1 | 52.2 | 48.0 |
 | decay | added bias to 37% after a burst, ms | 5 to 20 | 8.84 | 9.33 | 8.70 | 10.94 |
 | startup | settled after power-up, us | ≤ 2000 | 163 | 117 | 293 | 321 |
-| stb_oa_dm | output amplifier, differential, deg | ≥ 45 | 63.9 | 62.4 | 64.4 | 70.7 |
-| stb_oa_cm | output amplifier, common mode, deg | ≥ 45 | 52.4 | 53.3 | 51.2 | 60.2 |
+| stb_oa_dm | output amplifier, differential, deg | ≥ 45 | 70.2 | 68.7 | 70.9 | 76.5 |
+| stb_oa_cm | output amplifier, common mode, deg | ≥ 45 | 58.4 | 59.0 | 57.6 | 65.4 |
 | stb_cmfb | summing-node common-mode loop, deg | ≥ 45 | 90.8 | 92.8 | 91.4 | 92.2 |
 | stb_fvf | FVF loop, worst setting and bias, deg | ≥ 45 | 66.7 | 72.5 | 64.6 | 67.5 |
 | precharge (own) | inputs against vicm as reset ends, mV | ≤ 20 | 4.31 | 4.27 | 3.99 | 4.10 |
