@@ -32,12 +32,12 @@ pin for the production tester.
 ## Results
 
 The transconductor core (diam_gm_core) is drawn and simulated as its Magic extraction with
-capacitance; every other block is its schematic with estimated wire loads. The figures below
-come from `signoff sim signoff/diam.toml BENCH --corner CORNER --samples 0` runs on this design
-(run folder full1, not kept). thd and the output amplifier's loops are from run oa_locked, after
-the last change to that amplifier's Miller capacitors; the other rows ran just before it. The
-mismatch rows are the worst of 40 fixed-seed samples from the
-sign-off run of .ci/run named below. A bold figure misses its limit and stands in
+capacitance; every other block is its schematic with estimated wire loads. Every figure below is
+from the sign-off run of `.ci/run` on commit 7040466, in a clean clone with an empty HOME (report
+build/signoff/diam/report.json and build/signoff/diam_gm/report.json there, not kept). It took
+1599 s on this machine's 8 cores and 193 core-minutes of processor time; on 2 cores it would
+take at least 97 minutes, which misses the 90-minute aim, and that was not run. Mismatch rows
+are the worst of 40 fixed-seed samples. A bold figure misses its limit and stands in
 signoff/pending.
 
 | row | figure | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | ff_1v62_70c_rh |
@@ -47,30 +47,31 @@ signoff/pending.
 | thd | 3 dB, 1.6 Vpp out, dB | ≤ -60 | -77.2 | -62.0 | -69.7 | -69.1 |
 | gain_idle | worst gain error, idle bias, dB | ±0.25 | -0.058 | -0.041 | -0.109 | -0.157 |
 | gain_full | worst gain error, full bias, dB | ±0.25 | 0.050 | 0.082 | 0.035 | 0.046 |
-| gain_mc | worst of 40 mismatch samples, dB | ±0.3 | MC_GAIN |
-| psrr | lowest of 40 samples, tmode 0 and 1, dB | ≥ 50 | MC_PSRR |
-| offset_mc | largest of 40 samples, tmode 0 and 1, mV | ±40 | MC_OFFSET |
+| gain_mc | worst of 40 mismatch samples, dB | ±0.3 | 0.215 | 0.244 | -0.249 | -0.296 |
+| psrr | lowest of 40 samples, tmode 0 and 1, dB | ≥ 50 | 71.6 | 69.8 | 73.0 | 69.6 |
+| offset_mc | largest of 40 samples, tmode 0 and 1, mV | ±40 | 16.3 | 18.3 | 15.7 | 17.7 |
 | tm_settle | deviation from final gain 200 us after tm, dB | ≤ 0.1 | 0 | 0.0001 | 0.0001 | 0 |
 | idle_current | supply current at idle, uA | ≤ 130 (tt) | 46.5 | 42.1 | 52.2 | 48.0 |
 | decay | added bias to 37% after a burst, ms | 5 to 20 | 8.84 | 9.33 | 8.70 | 10.94 |
 | startup | settled after power-up, us | ≤ 2000 | 163 | 117 | 293 | 321 |
 | stb_oa_dm | output amplifier, differential, deg | ≥ 45 | 70.2 | 68.7 | 70.9 | 76.5 |
 | stb_oa_cm | output amplifier, common mode, deg | ≥ 45 | 58.4 | 59.0 | 57.6 | 65.4 |
-| stb_cmfb | summing-node common-mode loop, deg | ≥ 45 | 90.8 | 92.8 | 91.4 | 92.2 |
+| stb_cmfb | summing-node common-mode loop, deg | ≥ 45 | 90.9 | 92.8 | 91.4 | 92.2 |
 | stb_fvf | FVF loop, worst setting and bias, deg | ≥ 45 | 66.7 | 72.5 | 64.6 | 67.5 |
 | precharge (own) | inputs against vicm as reset ends, mV | ≤ 20 | 4.31 | 4.27 | 3.99 | 4.10 |
 | startup_slow (own) | settled after a 5 ms ramp's end, us | ≤ 2000 | 0 | 0 | 0 | 0 |
 | low_state (own) | recovery from the low state, us | ≤ 2000 | **2500** | **2500** | **2500** | **2500** |
 | tm_current (own) | test-mode current as a share of idle to full bias | ≥ 0.9 | 1.02 | 1.07 | 0.97 | 1.01 |
-| atest_normal (own) | test pin in normal mode, idle and loud, mV | ≤ 5 | 0.000004 | 0.000002 | 0.00007 | 0.00008 |
+| atest_normal (own) | test pin in normal mode, idle and loud, mV | ≤ 5 | 3.8e-06 | 1.8e-06 | 6.8e-05 | 7.7e-05 |
 | atest_slope (own) | test pin against env in test mode | 0.8 to 1.2 | 0.925 | 0.855 | 0.951 | 0.949 |
-| gm_core (own, diam_gm.toml) | core alone, transconductance against 1/R1, dB | ±0.25 | GMCORE |
+| gm_core (own, diam_gm.toml) | core alone, transconductance against 1/R1, dB | ±0.25 | -0.089 | -0.072 | -0.137 | -0.172 |
 
-A zero for startup_slow means that the chain had settled before the ramp ended. low_state
-reads the whole run because vicm recovers from vss through its replica amplifier's 0.5 uA into
-the coupling capacitors, which takes about 0.2 s; the outputs recover at once. The thinnest
-margins are thd at ss_1v62_0c (2 dB) and gain_mc at ff_1v62_70c_rh. The row gm_core, like the mismatch
-rows, is from the sign-off run of .ci/run.
+The idle current row holds at tt only, so its other three figures are from the power_up bench
+of run full1 (not kept), made before the last change to the output amplifier's Miller
+capacitors. A zero for startup_slow means that the chain had settled before the ramp ended.
+low_state reads the whole run because vicm recovers from vss through its replica amplifier's
+0.5 uA into the coupling capacitors, which takes about 0.2 s; the outputs recover at once. The
+thinnest margins are thd at ss_1v62_0c (2 dB) and gain_mc at ff_1v62_70c_rh (0.004 dB).
 
 Idle supply current by block at tt_1v80_27c, from benches/blocks/idle_split.sp (extracted
 core, run folder idle_tt, not kept):
