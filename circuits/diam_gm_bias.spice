@@ -3,8 +3,8 @@
 * 0.5 uA unit source, 0.15 V across its degeneration
 * W/L of 4 at 64 um2, so that it runs near weak inversion and stays saturated with little
 * headroom: its output conductance at the swinging M1 source and force nodes goes straight
-* into the output current. At W/L 1 the top sources alone gave -47 dB of HD3 at fast, hot,
-* 1.62 V, where 0.18 V was left across the device at the positive peak.
+* into the output current. At W/L 1 the top sources of one side gave 16 nA of HD3 against
+* 6.25 uA of signal at fast, hot, 1.62 V, with 0.14 to 0.16 V across the device at the peak.
 .subckt diam_gm_src d g vdd vss
 XR vdd s vss sky130_fd_pr__res_high_po w=0.35 l=300
 XM d g s vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -161,11 +161,7 @@ XPv_a vicm s_r tail_v tail_v sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as
 XPv_b dio_v lvl tail_v tail_v sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * its reference, a quarter of the way from the replica's M2 gate to vdd
-* The window for x runs from y plus M1's drain swing up to vdd less the top source's
-* drop, so x follows y (the M2 threshold) and a quarter of the supply above it. A fixed
-* fraction of vdd put x 50 mV too high at fast, hot, 1.62 V, where the top sources ran
-* out of headroom at the swing peaks, and 20 mV too low at slow, cold, 1.62 V. The
-* divider's 0.3 uA adds to the replica diode's current and is part of the setting.
+* The divider's 0.3 uA adds to the replica diode's current and is part of the setting.
 XRl1 vdd l1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRl2 l1 l2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRl3 l2 l3 vss sky130_fd_pr__res_high_po w=0.35 l=200
