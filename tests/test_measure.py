@@ -228,47 +228,40 @@ def test_power_up_x_outside_window_is_not_settled(tmp_path, monkeypatch, capsys)
     assert "settle_us = 2500.0" in capsys.readouterr().out
 
 
-def test_power_up_slow_counts_from_its_origin(tmp_path, monkeypatch, capsys):
-    power_up_record(tmp_path, 0.81)
+def slow_record(tmp_path, monkeypatch, final_out, windows):
+    """A power_up record under power_up_slow's names, with its windows file."""
+    power_up_record(tmp_path, final_out)
     (tmp_path / "power_up.txt").rename(tmp_path / "power_up_slow.txt")
-    (tmp_path / "power_up_slow_windows.txt").write_text("origin = 0.5e-3\n")
+    (tmp_path / "power_up_slow_windows.txt").write_text(windows + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def test_power_up_slow_counts_from_its_origin(tmp_path, monkeypatch, capsys):
+    slow_record(tmp_path, monkeypatch, 0.81, "origin = 0.5e-3")
     assert measure.main(["measure", "power_up_slow"]) == 0
     settle = float(capsys.readouterr().out.split("settle_us = ")[1])
     assert settle == pytest.approx(1e3 * 0.2 * math.log(0.81 / 0.02) - 500, abs=2)
 
 
 def test_power_up_slow_settled_before_origin_reads_zero(tmp_path, monkeypatch, capsys):
-    power_up_record(tmp_path, 0.81)
-    (tmp_path / "power_up.txt").rename(tmp_path / "power_up_slow.txt")
-    (tmp_path / "power_up_slow_windows.txt").write_text("origin = 1.5e-3\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    slow_record(tmp_path, monkeypatch, 0.81, "origin = 1.5e-3")
     assert measure.main(["measure", "power_up_slow"]) == 0
     assert "settle_us = 0.0" in capsys.readouterr().out
 
 
 def test_power_up_slow_latched_reads_rest_of_run(tmp_path, monkeypatch, capsys):
-    power_up_record(tmp_path, 0.0)
-    (tmp_path / "power_up.txt").rename(tmp_path / "power_up_slow.txt")
-    (tmp_path / "power_up_slow_windows.txt").write_text("origin = 0.5e-3\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    slow_record(tmp_path, monkeypatch, 0.0, "origin = 0.5e-3")
     assert measure.main(["measure", "power_up_slow"]) == 0
     assert "settle_us = 2000.0" in capsys.readouterr().out
 
 
 def test_power_up_slow_without_origin_fails(tmp_path, monkeypatch):
-    power_up_record(tmp_path, 0.81)
-    (tmp_path / "power_up.txt").rename(tmp_path / "power_up_slow.txt")
-    (tmp_path / "power_up_slow_windows.txt").write_text("start = 0.5e-3\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    slow_record(tmp_path, monkeypatch, 0.81, "start = 0.5e-3")
     assert measure.main(["measure", "power_up_slow"]) == 1
 
 
 def test_power_up_slow_origin_past_the_record_fails(tmp_path, monkeypatch):
-    power_up_record(tmp_path, 0.81)
-    (tmp_path / "power_up.txt").rename(tmp_path / "power_up_slow.txt")
-    (tmp_path / "power_up_slow_windows.txt").write_text("origin = 3e-3\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    slow_record(tmp_path, monkeypatch, 0.81, "origin = 3e-3")
     assert measure.main(["measure", "power_up_slow"]) == 1
 
 
