@@ -74,6 +74,19 @@ class Box:
         return self.y1 - self.y0
 
 
+def cut_grid(area, size, space, least):
+    """Square cuts centred in an area, at least `least` of them in each direction."""
+    pitch = size + space
+    across = max(least, int((area.width - size) / pitch + 1e-6) + 1)
+    up = max(least, int((area.height - size) / pitch + 1e-6) + 1)
+    x0 = floor_snap(area.xc - (across * pitch - space) / 2)
+    y0 = floor_snap(area.yc - (up * pitch - space) / 2)
+    for i in range(across):
+        for j in range(up):
+            yield Box(snap(x0 + i * pitch), snap(y0 + j * pitch), snap(x0 + i * pitch + size),
+                      snap(y0 + j * pitch + size))
+
+
 class Sheet:
     """One cell, and the net of every wire that takes part in joining."""
 
@@ -100,14 +113,8 @@ class Sheet:
         self.cell.shapes(self.text_index[layer]).insert(db.DText(text, snap(x), snap(y)))
 
     def cut_array(self, layer, area, size, space):
-        pitch = size + space
-        across = max(0, int((area.width - size) / pitch + 1e-6) + 1)
-        up = max(0, int((area.height - size) / pitch + 1e-6) + 1)
-        x0 = floor_snap(area.xc - (across * pitch - space) / 2)
-        y0 = floor_snap(area.yc - (up * pitch - space) / 2)
-        for i in range(across):
-            for j in range(up):
-                self.rect(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+        for one in cut_grid(area, size, space, 0):
+            self.box(layer, one)
 
     def join(self, lower, upper):
         """Cuts wherever a wire on lower crosses one on upper of the same net."""
@@ -138,16 +145,9 @@ class Sheet:
                     self.box(upper, around.grown(high_pad))
 
     def _fresh(self, cut, size, space, area):
-        pitch = size + space
-        across = max(1, int((area.width - size) / pitch + 1e-6) + 1)
-        up = max(1, int((area.height - size) / pitch + 1e-6) + 1)
-        x0 = floor_snap(area.xc - (across * pitch - space) / 2)
-        y0 = floor_snap(area.yc - (up * pitch - space) / 2)
-        for i in range(across):
-            for j in range(up):
-                one = Box(snap(x0 + i * pitch), snap(y0 + j * pitch), snap(x0 + i * pitch + size), snap(y0 + j * pitch + size))
-                if all(one.grown(space - 1e-6).meet(old) is None for old in self.cuts[cut]):
-                    yield one
+        for one in cut_grid(area, size, space, 1):
+            if all(one.grown(space - 1e-6).meet(old) is None for old in self.cuts[cut]):
+                yield one
 
     def write(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
