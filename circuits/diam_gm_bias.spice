@@ -93,29 +93,49 @@ Xsnk_n5 y_n vbs vss diam_gm_sink
 Xsnk_n6 y_n vbs vss diam_gm_sink
 Xsnk_n7 y_n vbs vss diam_gm_sink
 
-* M2 feeds, 1.5 uA plus twice the boost
+* M2 feeds, 3 uA plus four times the boost
 Xfeed_p0 f_p vbp vdd vss diam_gm_src
 Xfeed_p1 f_p vbp vdd vss diam_gm_src
 Xfeed_p2 f_p vbp vdd vss diam_gm_src
+Xfeed_p3 f_p vbp vdd vss diam_gm_src
+Xfeed_p4 f_p vbp vdd vss diam_gm_src
+Xfeed_p5 f_p vbp vdd vss diam_gm_src
 Xfeedb_p0 f_p ibst vdd vss diam_gm_boost
 Xfeedb_p1 f_p ibst vdd vss diam_gm_boost
+Xfeedb_p2 f_p ibst vdd vss diam_gm_boost
+Xfeedb_p3 f_p ibst vdd vss diam_gm_boost
 Xfeed_n0 f_n vbp vdd vss diam_gm_src
 Xfeed_n1 f_n vbp vdd vss diam_gm_src
 Xfeed_n2 f_n vbp vdd vss diam_gm_src
+Xfeed_n3 f_n vbp vdd vss diam_gm_src
+Xfeed_n4 f_n vbp vdd vss diam_gm_src
+Xfeed_n5 f_n vbp vdd vss diam_gm_src
 Xfeedb_n0 f_n ibst vdd vss diam_gm_boost
 Xfeedb_n1 f_n ibst vdd vss diam_gm_boost
+Xfeedb_n2 f_n ibst vdd vss diam_gm_boost
+Xfeedb_n3 f_n ibst vdd vss diam_gm_boost
 
 * cancel sources, copies of the feeds
 Xcan_p0 sum_p vbp vdd vss diam_gm_src
 Xcan_p1 sum_p vbp vdd vss diam_gm_src
 Xcan_p2 sum_p vbp vdd vss diam_gm_src
+Xcan_p3 sum_p vbp vdd vss diam_gm_src
+Xcan_p4 sum_p vbp vdd vss diam_gm_src
+Xcan_p5 sum_p vbp vdd vss diam_gm_src
 Xcanb_p0 sum_p ibst vdd vss diam_gm_boost
 Xcanb_p1 sum_p ibst vdd vss diam_gm_boost
+Xcanb_p2 sum_p ibst vdd vss diam_gm_boost
+Xcanb_p3 sum_p ibst vdd vss diam_gm_boost
 Xcan_n0 sum_n vbp vdd vss diam_gm_src
 Xcan_n1 sum_n vbp vdd vss diam_gm_src
 Xcan_n2 sum_n vbp vdd vss diam_gm_src
+Xcan_n3 sum_n vbp vdd vss diam_gm_src
+Xcan_n4 sum_n vbp vdd vss diam_gm_src
+Xcan_n5 sum_n vbp vdd vss diam_gm_src
 Xcanb_n0 sum_n ibst vdd vss diam_gm_boost
 Xcanb_n1 sum_n ibst vdd vss diam_gm_boost
+Xcanb_n2 sum_n ibst vdd vss diam_gm_boost
+Xcanb_n3 sum_n ibst vdd vss diam_gm_boost
 
 * input bias, about 500 kOhm a side
 XRb_p inp vicm vss sky130_fd_pr__res_high_po w=0.35 l=500

@@ -4,37 +4,41 @@
 
 * ladder segments of project units
 .subckt diam_gm_r7 a b vss
-XR0 a n1 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR1 n1 n2 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR2 n2 n3 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR3 n3 n4 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR4 n4 n5 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR5 n5 n6 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR6 n6 b vss sky130_fd_pr__res_high_po w=2 l=2.4
+XR0 a n1 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR1 n1 n2 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR2 n2 n3 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR3 n3 n4 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR4 n4 n5 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR5 n5 n6 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR6 n6 b vss sky130_fd_pr__res_high_po w=4 l=2.4
 .ends diam_gm_r7
 
 .subckt diam_gm_r10 a b vss
-XR0 a n1 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR1 n1 n2 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR2 n2 n3 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR3 n3 n4 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR4 n4 n5 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR5 n5 n6 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR6 n6 n7 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR7 n7 n8 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR8 n8 n9 vss sky130_fd_pr__res_high_po w=2 l=2.4
-XR9 n9 b vss sky130_fd_pr__res_high_po w=2 l=2.4
+XR0 a n1 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR1 n1 n2 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR2 n2 n3 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR3 n3 n4 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR4 n4 n5 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR5 n5 n6 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR6 n6 n7 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR7 n7 n8 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR8 n8 n9 vss sky130_fd_pr__res_high_po w=4 l=2.4
+XR9 n9 b vss sky130_fd_pr__res_high_po w=4 l=2.4
 .ends diam_gm_r10
 
 * tap switch pair: force from f, sense from x
+* The force switch carries M2's whole current, up to 37 uA at full scale and full bias. Its drop
+* adds to the force node's excursion under the feeds, so it is lvt and wide: the regular 2/4 um
+* pair took 20 mV more of that room at ss, 1.62 V, 0 C, and THD there was -58.7 dB against -73.9.
 .subckt diam_gm_tap f x tap sel selb vdd vss
-XNf f sel tap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPf f selb tap vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sense switch under 500 Ohm over the whole tap swing
-* It carries no bias current, but its thermal noise is in series with the input; at ss, 1.62 V
-* its on-resistance at the top of the tap swing is several times the typical.
-XNs x sel tap vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPs x selb tap vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNf f sel tap vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPf f selb tap vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* sense switch under 250 Ohm over the whole tap swing
+* It carries no bias current, but its thermal noise is in series with the input. lvt devices,
+* because near 0.9 V at ss, 1.62 V, 0 C both regular devices are held off by body effect and
+* a 32/64 um pair of them reached 5 kOhm; these reach 183 Ohm there.
+XNs x sel tap vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XPs x selb tap vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 .ends diam_gm_tap
 
 .subckt diam_gm_core vdd vss inp inn x_p x_n y_p y_n yg_p yg_n f_p f_n sum_p sum_n rep_p rep_n vbn
@@ -60,8 +64,9 @@ XM1c_n1 y_n inn m_n x_n sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=
 XM1c_n2 y_n inn m_n x_n sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XM1c_n3 y_n inn m_n x_n sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
-* M2 force devices, 300 um2 in weak inversion, not degenerated
-* Long rather than wide (W/L of 3 each), so that their gate y sits high enough above vss for
+* M2 force devices, 600 um2 in weak inversion, not degenerated
+* Eight units of W/L 3 at 3 uA idle, the current density of the 20 kOhm ladder, so y sits where
+* it did. Long rather than wide, so that their gate y sits high enough above vss for
 * the sink legs and their 0.15 V of degeneration at ff. At W/L 12 the sinks had 0.14 V across
 * them at ff and idle, near the bottom of weak-inversion saturation, so their current followed
 * y, which swings about 3 times the input at 15 dB; that cost 0.08 dB of gain there.
@@ -70,26 +75,42 @@ XM2_p0 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.
 XM2_p1 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM2_p2 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM2_p3 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XM2c_p f_p vbn d2_p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM2_p4 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2_p5 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2_p6 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2_p7 d2_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2c_p f_p vbn d2_p vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XM2_n0 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM2_n1 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM2_n2 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM2_n3 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XM2c_n f_n vbn d2_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM2_n4 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2_n5 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2_n6 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2_n7 d2_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM2c_n f_n vbn d2_n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
 * M3 output copies into the summing nodes
 XM3_p0 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM3_p1 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM3_p2 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM3_p3 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XM3c_p sum_p vbn d3_p vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM3_p4 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3_p5 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3_p6 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3_p7 d3_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3c_p sum_p vbn d3_p vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 XM3_n0 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM3_n1 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM3_n2 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM3_n3 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XM3c_n sum_n vbn d3_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM3_n4 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3_n5 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3_n6 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3_n7 d3_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM3c_n sum_n vbn d3_n vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
-* M4 replicas, a quarter of M2
+* M4 replicas, an eighth of M2, so diam_env sees the replica currents of the 20 kOhm ladder
 XM4_p d4_p yg_p vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM4c_p rep_p vbn d4_p vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XM4_n d4_n yg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58

@@ -142,200 +142,200 @@ xcfp outp sum_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcfn outn sum_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * outp to sum_n
-xrp1 outp p1 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp2 p1 p2 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp3 p2 p3 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp4 p3 p4 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp5 p4 p5 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp6 p5 p6 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp7 p6 p7 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp8 p7 p8 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp9 p8 p9 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp10 p9 p10 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp11 p10 p11 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp12 p11 p12 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp13 p12 p13 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp14 p13 p14 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp15 p14 p15 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp16 p15 p16 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp17 p16 p17 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp18 p17 p18 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp19 p18 p19 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp20 p19 p20 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp21 p20 p21 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp22 p21 p22 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp23 p22 p23 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp24 p23 p24 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp25 p24 p25 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp26 p25 p26 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp27 p26 p27 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp28 p27 p28 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp29 p28 p29 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp30 p29 p30 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp31 p30 p31 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp32 p31 p32 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp33 p32 p33 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp34 p33 p34 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp35 p34 p35 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp36 p35 p36 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp37 p36 p37 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp38 p37 p38 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp39 p38 p39 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp40 p39 p40 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp41 p40 p41 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp42 p41 p42 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp43 p42 p43 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp44 p43 p44 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp45 p44 p45 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp46 p45 p46 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp47 p46 p47 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp48 p47 p48 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp49 p48 p49 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp50 p49 p50 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp51 p50 p51 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp52 p51 p52 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp53 p52 p53 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp54 p53 p54 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp55 p54 p55 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp56 p55 p56 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp57 p56 p57 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp58 p57 p58 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp59 p58 p59 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp60 p59 p60 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp61 p60 p61 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp62 p61 p62 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp63 p62 p63 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp64 p63 p64 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp65 p64 p65 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp66 p65 p66 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp67 p66 p67 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp68 p67 p68 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp69 p68 p69 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp70 p69 p70 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp71 p70 p71 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp72 p71 p72 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp73 p72 p73 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp74 p73 p74 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp75 p74 p75 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp76 p75 p76 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp77 p76 p77 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp78 p77 p78 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp79 p78 p79 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp80 p79 p80 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp81 p80 p81 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp82 p81 p82 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp83 p82 p83 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp84 p83 p84 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp85 p84 p85 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp86 p85 p86 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp87 p86 p87 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp88 p87 p88 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp89 p88 p89 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp90 p89 p90 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp91 p90 p91 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp92 p91 p92 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp93 p92 p93 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp94 p93 p94 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp95 p94 p95 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrp96 p95 sum_n vss sky130_fd_pr__res_high_po w=2 l=2.4
+xrp1 outp p1 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp2 p1 p2 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp3 p2 p3 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp4 p3 p4 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp5 p4 p5 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp6 p5 p6 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp7 p6 p7 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp8 p7 p8 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp9 p8 p9 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp10 p9 p10 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp11 p10 p11 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp12 p11 p12 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp13 p12 p13 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp14 p13 p14 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp15 p14 p15 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp16 p15 p16 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp17 p16 p17 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp18 p17 p18 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp19 p18 p19 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp20 p19 p20 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp21 p20 p21 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp22 p21 p22 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp23 p22 p23 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp24 p23 p24 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp25 p24 p25 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp26 p25 p26 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp27 p26 p27 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp28 p27 p28 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp29 p28 p29 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp30 p29 p30 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp31 p30 p31 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp32 p31 p32 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp33 p32 p33 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp34 p33 p34 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp35 p34 p35 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp36 p35 p36 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp37 p36 p37 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp38 p37 p38 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp39 p38 p39 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp40 p39 p40 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp41 p40 p41 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp42 p41 p42 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp43 p42 p43 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp44 p43 p44 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp45 p44 p45 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp46 p45 p46 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp47 p46 p47 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp48 p47 p48 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp49 p48 p49 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp50 p49 p50 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp51 p50 p51 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp52 p51 p52 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp53 p52 p53 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp54 p53 p54 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp55 p54 p55 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp56 p55 p56 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp57 p56 p57 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp58 p57 p58 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp59 p58 p59 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp60 p59 p60 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp61 p60 p61 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp62 p61 p62 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp63 p62 p63 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp64 p63 p64 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp65 p64 p65 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp66 p65 p66 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp67 p66 p67 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp68 p67 p68 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp69 p68 p69 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp70 p69 p70 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp71 p70 p71 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp72 p71 p72 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp73 p72 p73 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp74 p73 p74 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp75 p74 p75 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp76 p75 p76 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp77 p76 p77 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp78 p77 p78 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp79 p78 p79 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp80 p79 p80 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp81 p80 p81 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp82 p81 p82 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp83 p82 p83 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp84 p83 p84 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp85 p84 p85 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp86 p85 p86 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp87 p86 p87 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp88 p87 p88 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp89 p88 p89 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp90 p89 p90 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp91 p90 p91 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp92 p91 p92 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp93 p92 p93 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp94 p93 p94 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp95 p94 p95 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrp96 p95 sum_n vss sky130_fd_pr__res_high_po w=4 l=2.4
 
 * outn to sum_p
-xrn1 outn n1 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn2 n1 n2 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn3 n2 n3 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn4 n3 n4 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn5 n4 n5 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn6 n5 n6 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn7 n6 n7 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn8 n7 n8 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn9 n8 n9 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn10 n9 n10 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn11 n10 n11 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn12 n11 n12 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn13 n12 n13 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn14 n13 n14 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn15 n14 n15 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn16 n15 n16 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn17 n16 n17 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn18 n17 n18 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn19 n18 n19 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn20 n19 n20 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn21 n20 n21 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn22 n21 n22 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn23 n22 n23 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn24 n23 n24 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn25 n24 n25 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn26 n25 n26 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn27 n26 n27 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn28 n27 n28 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn29 n28 n29 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn30 n29 n30 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn31 n30 n31 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn32 n31 n32 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn33 n32 n33 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn34 n33 n34 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn35 n34 n35 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn36 n35 n36 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn37 n36 n37 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn38 n37 n38 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn39 n38 n39 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn40 n39 n40 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn41 n40 n41 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn42 n41 n42 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn43 n42 n43 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn44 n43 n44 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn45 n44 n45 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn46 n45 n46 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn47 n46 n47 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn48 n47 n48 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn49 n48 n49 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn50 n49 n50 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn51 n50 n51 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn52 n51 n52 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn53 n52 n53 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn54 n53 n54 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn55 n54 n55 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn56 n55 n56 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn57 n56 n57 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn58 n57 n58 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn59 n58 n59 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn60 n59 n60 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn61 n60 n61 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn62 n61 n62 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn63 n62 n63 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn64 n63 n64 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn65 n64 n65 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn66 n65 n66 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn67 n66 n67 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn68 n67 n68 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn69 n68 n69 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn70 n69 n70 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn71 n70 n71 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn72 n71 n72 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn73 n72 n73 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn74 n73 n74 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn75 n74 n75 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn76 n75 n76 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn77 n76 n77 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn78 n77 n78 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn79 n78 n79 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn80 n79 n80 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn81 n80 n81 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn82 n81 n82 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn83 n82 n83 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn84 n83 n84 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn85 n84 n85 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn86 n85 n86 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn87 n86 n87 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn88 n87 n88 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn89 n88 n89 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn90 n89 n90 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn91 n90 n91 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn92 n91 n92 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn93 n92 n93 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn94 n93 n94 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn95 n94 n95 vss sky130_fd_pr__res_high_po w=2 l=2.4
-xrn96 n95 sum_p vss sky130_fd_pr__res_high_po w=2 l=2.4
+xrn1 outn n1 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn2 n1 n2 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn3 n2 n3 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn4 n3 n4 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn5 n4 n5 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn6 n5 n6 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn7 n6 n7 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn8 n7 n8 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn9 n8 n9 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn10 n9 n10 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn11 n10 n11 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn12 n11 n12 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn13 n12 n13 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn14 n13 n14 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn15 n14 n15 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn16 n15 n16 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn17 n16 n17 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn18 n17 n18 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn19 n18 n19 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn20 n19 n20 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn21 n20 n21 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn22 n21 n22 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn23 n22 n23 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn24 n23 n24 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn25 n24 n25 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn26 n25 n26 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn27 n26 n27 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn28 n27 n28 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn29 n28 n29 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn30 n29 n30 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn31 n30 n31 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn32 n31 n32 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn33 n32 n33 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn34 n33 n34 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn35 n34 n35 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn36 n35 n36 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn37 n36 n37 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn38 n37 n38 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn39 n38 n39 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn40 n39 n40 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn41 n40 n41 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn42 n41 n42 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn43 n42 n43 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn44 n43 n44 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn45 n44 n45 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn46 n45 n46 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn47 n46 n47 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn48 n47 n48 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn49 n48 n49 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn50 n49 n50 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn51 n50 n51 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn52 n51 n52 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn53 n52 n53 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn54 n53 n54 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn55 n54 n55 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn56 n55 n56 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn57 n56 n57 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn58 n57 n58 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn59 n58 n59 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn60 n59 n60 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn61 n60 n61 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn62 n61 n62 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn63 n62 n63 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn64 n63 n64 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn65 n64 n65 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn66 n65 n66 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn67 n66 n67 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn68 n67 n68 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn69 n68 n69 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn70 n69 n70 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn71 n70 n71 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn72 n71 n72 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn73 n72 n73 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn74 n73 n74 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn75 n74 n75 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn76 n75 n76 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn77 n76 n77 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn78 n77 n78 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn79 n78 n79 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn80 n79 n80 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn81 n80 n81 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn82 n81 n82 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn83 n82 n83 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn84 n83 n84 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn85 n84 n85 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn86 n85 n86 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn87 n86 n87 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn88 n87 n88 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn89 n88 n89 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn90 n89 n90 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn91 n90 n91 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn92 n91 n92 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn93 n92 n93 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn94 n93 n94 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn95 n94 n95 vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrn96 n95 sum_p vss sky130_fd_pr__res_high_po w=4 l=2.4
 .ends diam_oa_fb
 
 * first-stage sink unit, 0.5 uA with 0.15 V across 300 kOhm

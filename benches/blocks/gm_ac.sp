@@ -32,7 +32,7 @@ Xgm vdd 0 inp inn sum_p sum_n rep_p rep_n ibst vbn sel0 sel1 sel2 sel3 sel4 pre 
 
 * one project unit, to scale R1
 Vunit unit 0 0.8
-Xunit unit 0 0 sky130_fd_pr__res_high_po w=2 l=2.4
+Xunit unit 0 0 sky130_fd_pr__res_high_po w=4 l=2.4
 
 .control
 foreach tm 0 1

@@ -36,7 +36,7 @@ Xbias vdd 0 inp inn x_p x_n y_p y_n f_p f_n sum_p sum_n ibst vbn
 
 * one project unit, to scale R1
 Vunit unit 0 0.8
-Xunit unit 0 0 sky130_fd_pr__res_high_po w=2 l=2.4
+Xunit unit 0 0 sky130_fd_pr__res_high_po w=4 l=2.4
 
 .control
 op

@@ -20,7 +20,7 @@ Vib bsup ibst 0
 
 * one ladder unit at 0.8 V; 0.125/96 of its current is the full-scale replica peak
 Vunit unit 0 0.8
-Xunit unit 0 0 sky130_fd_pr__res_high_po w=2 l=2.4
+Xunit unit 0 0 sky130_fd_pr__res_high_po w=4 l=2.4
 
 * level: swept at DC, or a burst from 1 ms to 3 ms in the transients
 Vlevel level 0 dc 0 pwl(0 0 1m 0 1.002m {burst_level} 3m {burst_level} 3.002m 0)

@@ -24,7 +24,7 @@ Iin sum_n sum_p dc 0 ac 1
 
 * one ladder unit at 0.8 V; 0.5/96 of its current is the full-scale peak into a summing node
 Vunit unit 0 0.8
-Xunit unit 0 0 sky130_fd_pr__res_high_po w=2 l=2.4
+Xunit unit 0 0 sky130_fd_pr__res_high_po w=4 l=2.4
 Vlevel level 0 pwl(0 0 2m 0 2.001m 0.0625 4m 0.0625 4.001m 0.125 6m 0.125 6.001m 0.25
 + 8m 0.25 8.001m 0.5 10m 0.5 10.001m 1 12m 1)
 Btone sum_n sum_p I = v(level) * (-i(Vunit)) * 0.5 / 96 * sin(2 * pi * 1k * time)
