@@ -14,7 +14,7 @@ Vpre pre 0 pwl(0 {vdd} 200u {vdd} 202u 0)
 Vbs bsup 0 {vdd-0.6}
 Vib bsup ibst 0
 
-* replica sinks of diam_gm: quarter of M2 at 1.5 uA + 2*I_bst, 1% mismatch each way,
+* replica sinks of diam_gm: eighth of M2 at 3 uA + 4*I_bst, 1% mismatch each way,
 * cut at zero as the real drains are; the burst starts and ends at a signal peak
 Bgate gate 0 V = (uramp(time-t_on) - uramp(time-t_on-2u) - uramp(time-t_off) + uramp(time-t_off-2u))/2u
 Bp rep_p 0 I = max((1+mism)*(i_idle + 0.5*i(Vib)) + {i_sig}*v(gate)*cos(2*pi*fsig*(time-t_on)), 0)

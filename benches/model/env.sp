@@ -1,7 +1,7 @@
 Diam model: diam_env with the test mux, test-mode clamp, static boost against level, bursts
-* The replica currents are behavioural copies of the transconductor's: a quarter of M2's 1.5 uA
-* idle plus twice the boost, 1% apart each way, cut at zero as the real drains are. Their
-* signal is level times the full-scale peak, a quarter of 0.4 V over RF, taken from a ladder
+* The replica currents are behavioural copies of the transconductor's: an eighth of M2's 3 uA
+* idle plus four times the boost, 1% apart each way, cut at zero as the real drains are. Their
+* signal is level times the full-scale peak, an eighth of 0.4 V over RF, taken from a ladder
 * unit so that it follows the resistor corner. The static sweep holds the imbalance at DC; the
 * bursts are 1 kHz tones that start and end at a peak.
 .param mism=0.01 i_idle=0.375u tm_level=0 sine=0 burst_level=1 stop_below=1
@@ -18,7 +18,7 @@ Vpre pre 0 0
 Vbs bsup 0 {vdd - 0.6}
 Vib bsup ibst 0
 
-* one ladder unit at 0.8 V; 0.125/96 of its current is the full-scale replica peak
+* one ladder unit at 0.8 V; 0.0625/96 of its current is the full-scale replica peak
 Vunit unit 0 0.8
 Xunit unit 0 0 sky130_fd_pr__res_high_po w=4 l=2.4
 
@@ -27,8 +27,8 @@ Vlevel level 0 dc 0 pwl(0 0 1m 0 1.002m {burst_level} 3m {burst_level} 3.002m 0)
 Bdrive drive 0 V = v(level) * (sine > 0.5 ? cos(2 * pi * 1k * time) : 1)
 Vrep_p rep_p rep_sink_p 0
 Vrep_n rep_n rep_sink_n 0
-Bp rep_sink_p 0 I = max((1 + mism) * (i_idle + 0.5 * i(Vib)) - i(Vunit) * 0.125 / 96 * v(drive), 0)
-Bn rep_sink_n 0 I = max((1 - mism) * (i_idle + 0.5 * i(Vib)) + i(Vunit) * 0.125 / 96 * v(drive), 0)
+Bp rep_sink_p 0 I = max((1 + mism) * (i_idle + 0.5 * i(Vib)) - i(Vunit) * 0.0625 / 96 * v(drive), 0)
+Bn rep_sink_n 0 I = max((1 - mism) * (i_idle + 0.5 * i(Vib)) + i(Vunit) * 0.0625 / 96 * v(drive), 0)
 
 Xenv vdd_env 0 rep_p rep_n ibst env vbn tmode pre diam_env
 Xtmux vdd_tmux 0 env atest tmode diam_tmux
