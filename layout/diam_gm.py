@@ -156,10 +156,10 @@ class Sheet:
 
 # devices
 
-def mosfet(sheet, x, y, width, gates, regions, flip=False, reach=None, stubs=(), bar_out=(0, 0)):
+def mosfet(sheet, x, y, width, gates, regions, flip=False, reach=None, stubs=(), bar_out=(0, 0), sd=SD):
     """Fingers on one diffusion with the gate bar above it (below when flipped).
 
-    gates: (length, net) from left to right; regions: the nets beside and between them.
+    gates: (length, net) from left to right; regions: the nets beside and between them, sd wide.
     reach: {region index: y or (y, ...)} stretches that region's met1 over those heights.
     stubs: [(x, y)] met1 from the gate bar under x to height y.
     bar_out: how far the first and the last bar run past the diffusion.
@@ -176,9 +176,9 @@ def mosfet(sheet, x, y, width, gates, regions, flip=False, reach=None, stubs=(),
     # diffusion and gates
     edges, cursor = [], x
     for length, _ in gates:
-        edges.append((cursor + SD, cursor + SD + length))
-        cursor += SD + length
-    diff = draw("diff", x, y, cursor + SD, top)
+        edges.append((cursor + sd, cursor + sd + length))
+        cursor += sd + length
+    diff = draw("diff", x, y, cursor + sd, top)
     bar_y0, bar_y1 = top + BAR_GAP, top + BAR_GAP + BAR_H
     for g0, g1 in edges:
         draw("poly", g0, y - ENDCAP, g1, bar_y1)
@@ -206,7 +206,7 @@ def mosfet(sheet, x, y, width, gates, regions, flip=False, reach=None, stubs=(),
 
     # contact columns
     for k, net in enumerate(regions):
-        xc = (x if k == 0 else edges[k - 1][1]) + SD / 2
+        xc = (x if k == 0 else edges[k - 1][1]) + sd / 2
         count = max(1, int((width - 0.2 - 0.17) / 0.34 + 1e-6) + 1)
         first = floor_snap(y + width / 2 - (count * 0.34 - 0.17) / 2)
         for j in range(count):
@@ -291,31 +291,34 @@ def stack(sheet, net, xc, yc, layers):
 
 
 # floor plan, in um from the bottom of the switch row's tracks
-CENTRE = 172.5
-LEFT, RIGHT = -4.0, 349.0
+CENTRE = 310.5
+LEFT, RIGHT = -4.0, 625.0
 SIDES = ("p", "n")
 
 SWITCH_TRACKS = ["vdd", "vss", "x_n", "x_p", "f_n", "f_p",
                  "selb4", "selb3", "selb2", "selb1", "selb0", "sel4", "sel3", "sel2", "sel1", "sel0"]
-N_STRIP_Y = 10.5
-PTAP_Y = 13.0
-WELL_Y = 13.81
-NTAP_Y = 14.11
-P_STRIP_Y = 15.02
-TAP_BAR_Y = 19.95
-R1_BODY_Y = 23.1
-RAIL_Y = 28.4
-B_BOTTOM_Y = 30.0
-B_MAIN_Y = 35.4
-B_GATE_Y = 43.9
-B_CASC_Y = 46.42
-B_TOP_Y = 55.4
-A_BOTTOM_Y = 64.6
+N_STRIP_Y, N_STRIP_W = 10.5, 4.0
+PTAP_Y = 15.0
+WELL_Y = 15.81
+NTAP_Y = 16.11
+P_STRIP_Y, P_STRIP_W = 17.02, 8.0
+TAP_BAR_Y = 25.95
+R1_BODY_Y = 29.1
+RAIL_Y = 34.4
+B_BOTTOM_Y = 36.0
+B_MAIN_Y = 41.4
+B_GATE_Y = 49.9
+B_CASC_Y = 52.42
+B_TOP_Y = 61.4
+A_BOTTOM_Y = 70.6
 
-MIM_X = {"p": 10.0, "n": 2 * CENTRE - 55.0}
-MIM_Y = 29.0
-RZ_X = {"p": 57.0, "n": 2 * CENTRE - 57.35}
-RZ_Y = 32.1
+# mirror tracks reach this far either side of the centre, past both ends of the M2 row
+REACH = 192.0
+
+MIM_X = {"p": CENTRE - 247.5, "n": CENTRE + 202.5}
+MIM_Y = 35.0
+RZ_X = {"p": CENTRE - 200.5, "n": CENTRE + 200.15}
+RZ_Y = 38.1
 RZ_LENGTH = 5.0
 
 # met3 trunks between the blocks run in a channel on each side of the mirrors
@@ -323,12 +326,12 @@ CHANNEL = ["vss", "m", "y", "x", "f", "d2", "d3", "d4"]
 
 
 def channel_x(side, net):
-    x = 58.5 + CHANNEL.index(net)
+    x = CENTRE - 199.0 + CHANNEL.index(net)
     return x if side == "p" else 2 * CENTRE - x
 
 
 # R1 string: 17, 7, 10, 14 and 20 units from the centre, taps named as in the schematic
-UNIT_W, UNIT_L, SLOT = 2.0, 2.4, 2.5
+UNIT_W, UNIT_L, SLOT = 4.0, 2.4, 4.5
 UNITS = 68
 TAPS = {17: "t4", 24: "t3", 34: "t2", 48: "t1", 68: "t0"}
 JUMP = 34
@@ -352,7 +355,8 @@ def draw_r1(sheet):
     heads = {}
     for slot in range(138):
         heads[slot] = resistor(sheet, slot * SLOT + (SLOT - UNIT_W) / 2, y0, UNIT_W, UNIT_L)
-    resistor_marks(sheet, Box(0.25, y0 - HEAD, 137 * SLOT + 2.25, y0 + UNIT_L + HEAD))
+    margin = (SLOT - UNIT_W) / 2
+    resistor_marks(sheet, Box(margin, y0 - HEAD, 138 * SLOT - margin, y0 + UNIT_L + HEAD))
 
     def level(side, where):
         # jumpers of the p half run 0.5 um from the body, those of the n half 1.5 um
@@ -407,9 +411,15 @@ def draw_r1(sheet):
 
 
 def draw_switches(sheet, taps, track):
-    """A tap switch under each tap: nfet strip, substrate and well ties, pfet strip."""
-    regions = ["f", "t", "x", "t", "x", "t", "x", "t", "x", "t"]
-    length = 9 * 0.15 + 10 * SD
+    """A tap switch under each tap: nfet strip, substrate and well ties, pfet strip.
+
+    Two force fingers sit in the middle of twelve sense fingers. The nfet's 0.15 um gates are
+    spread to the pfet's 0.35 um pitch, so that one met1 column serves a region in both strips.
+    """
+    regions = ["t", "x", "t", "x", "t", "x", "t", "f", "t", "x", "t", "x", "t", "x", "t"]
+    fingers = len(regions) - 1
+    length = fingers * 0.35 + len(regions) * SD
+    nfet_sd = SD + 0.35 - 0.15
     for name, (slot, level_y) in taps.items():
         tap, side = name.split("_")
         code = tap[1]
@@ -417,26 +427,28 @@ def draw_switches(sheet, taps, track):
         x0 = xc - length / 2
         nets = [{"f": f"f_{side}", "t": name, "x": f"x_{side}"}[r] for r in regions]
         reach = {k: (TAP_BAR_Y + 0.32 if net == name else track[net].y0) for k, net in enumerate(nets)}
-        mosfet(sheet, x0, N_STRIP_Y, 2.0, [(0.15, f"sel{code}")] * 9, nets, flip=True, reach=reach,
-               stubs=[(x0 - 0.45, track[f"sel{code}"].y0)], bar_out=(1.2, 0))
-        mosfet(sheet, x0, P_STRIP_Y, 4.0, [(0.15, f"selb{code}")] * 9, nets, reach=reach, bar_out=(0, 1.2))
+        mosfet(sheet, x0 + (SD - nfet_sd) / 2, N_STRIP_Y, N_STRIP_W, [(0.15, f"sel{code}")] * fingers, nets,
+               flip=True, reach=reach, stubs=[(x0 - 0.45, track[f"sel{code}"].y0)], bar_out=(1.2, 0), sd=nfet_sd)
+        mosfet(sheet, x0, P_STRIP_Y, P_STRIP_W, [(0.35, f"selb{code}")] * fingers, nets, reach=reach,
+               bar_out=(0, 1.2))
 
         # selb runs down past both strips on the right
         stub_x = x0 + length + 0.45
         sheet.rect("m1", stub_x - STRIPE / 2, track[f"selb{code}"].y0, stub_x + STRIPE / 2,
-                   P_STRIP_Y + 4.0 + BAR_GAP + 0.31, f"selb{code}")
+                   P_STRIP_Y + P_STRIP_W + BAR_GAP + 0.31, f"selb{code}")
 
         # tap bar, and the drop from R1
-        first_t = x0 + SD + 0.15 + SD / 2
-        sheet.rect("m1", first_t - 0.13, TAP_BAR_Y, x0 + length - SD / 2 + 0.13, TAP_BAR_Y + 0.32, name)
+        sheet.rect("m1", x0 + SD / 2 - 0.13, TAP_BAR_Y, x0 + length - SD / 2 + 0.13, TAP_BAR_Y + 0.32, name)
         sheet.rect("m2", xc - 0.16, TAP_BAR_Y, xc + 0.16, level_y + 0.16, name)
 
     # implants, ties and well along the row
-    sheet.rect("nsdm", LEFT, N_STRIP_Y - 0.125, RIGHT, N_STRIP_Y + 2.125)
-    sheet.rect("psdm", LEFT, P_STRIP_Y - 0.125, RIGHT, P_STRIP_Y + 4.125)
+    sheet.rect("nsdm", LEFT, N_STRIP_Y - 0.125, RIGHT, N_STRIP_Y + N_STRIP_W + 0.125)
+    sheet.rect("psdm", LEFT, P_STRIP_Y - 0.125, RIGHT, P_STRIP_Y + P_STRIP_W + 0.125)
     tap_strip(sheet, LEFT + 0.4, RIGHT - 0.4, PTAP_Y, "vss", "p")
     tap_strip(sheet, LEFT + 0.4, RIGHT - 0.4, NTAP_Y, "vdd", "n")
-    sheet.rect("nwell", LEFT + 0.1, WELL_Y, RIGHT - 0.1, P_STRIP_Y + 4.0 + BAR_GAP + BAR_H + 0.2)
+    well_top = P_STRIP_Y + P_STRIP_W + BAR_GAP + BAR_H + 0.2
+    sheet.rect("nwell", LEFT + 0.1, WELL_Y, RIGHT - 0.1, well_top)
+    sheet.rect("lvtn", LEFT + 0.1, N_STRIP_Y - BAR_GAP - BAR_H - 0.3, RIGHT - 0.1, well_top)
     for x in (LEFT + 1.0, RIGHT - 1.0):
         sheet.rect("m1", x - 0.13, track["vss"].y0, x + 0.13, PTAP_Y + 0.37, "vss")
     for x in (LEFT + 2.0, RIGHT - 2.0):
@@ -445,8 +457,11 @@ def draw_switches(sheet, taps, track):
 
 def draw_mirrors(sheet):
     """M2, M3 and M4 of both halves in one common-centroid row, their cascodes in a row above."""
-    order = ["D", "p2", "n3", "p3", "n2", "n2", "p3", "n3", "p2", "p4",
-             "n4", "n2", "p3", "n3", "p2", "p2", "n3", "p3", "n2", "D"]
+    # The left half holds each M2 and M3 group four times about its own centre, and the right
+    # half is its mirror with the sides swapped, so all eight groups share the row's centroid.
+    left = ["p2", "n3", "p3", "n2", "n2", "p3", "n3", "p2"] * 2
+    swap = {"p": "n", "n": "p"}
+    order = ["D", *left, "p4", "n4", *(swap[unit[0]] + unit[1] for unit in reversed(left)), "D"]
     bottom_nets = ["vss", "d2_p", "d2_n", "d3_p", "d3_n", "d4_p", "d4_n"]
     gate_nets = ["yg_p", "yg_n", "vbn"]
     top_nets = ["f_p", "f_n", "sum_p", "sum_n", "rep_p", "rep_n", "d2_p", "d2_n", "d3_p", "d3_n", "d4_p", "d4_n", "vss"]
@@ -455,12 +470,12 @@ def draw_mirrors(sheet):
         if net == "vss":
             return channel_x("p", "vss") - 0.3, channel_x("n", "vss") + 0.3
         if net in gate_nets or net.startswith(("sum", "rep")):
-            return CENTRE - 112.0, CENTRE + 112.0
+            return CENTRE - REACH, CENTRE + REACH
         key, side = net.split("_")
         edge = channel_x(side, key)
         if side == "p":
-            return (MIM_X["p"] + 44.8 if key == "f" else edge - 0.3), CENTRE + 112.0
-        return CENTRE - 112.0, (MIM_X["n"] + 0.2 if key == "f" else edge + 0.3)
+            return (MIM_X["p"] + 44.8 if key == "f" else edge - 0.3), CENTRE + REACH
+        return CENTRE - REACH, (MIM_X["n"] + 0.2 if key == "f" else edge + 0.3)
 
     bottom = tracks(sheet, bottom_nets, B_BOTTOM_Y, {net: span(net) for net in bottom_nets})
     gate = tracks(sheet, gate_nets, B_GATE_Y, {net: span(net) for net in gate_nets})
@@ -494,7 +509,7 @@ def draw_mirrors(sheet):
             parts.append(([(0.5, "vss")] * 2, ["vss"] * 3))
             continue
         copy, side = island
-        fingers = 2 if copy == "4" else 8
+        fingers = 2 if copy == "4" else 16
         source, drain = f"d{copy}_{side}", f"{outputs[copy]}_{side}"
         parts.append(([(0.5, "vbn")] * fingers, [source, drain] * (fingers // 2) + [source]))
     widths = [len(g) * 0.5 + len(r) * SD for g, r in parts]

@@ -79,7 +79,7 @@ analog corner and the flow times its own slow and fast corners. A zero for start
 that the chain had settled before the ramp ended. The planted faults are all caught in the same
 run: diam_env's test-mode clamp with its gate on vss fails tm_current, its decay sink drawn as
 one unit fails decay (4.72 ms at tt_1v80_27c), the tm synchroniser cut to one stage fails
-logic_bench, and a missing via on one of R1's taps fails gm_core in diam_gm.toml.
+logic_bench, and a missing via on one of R1's taps fails LVS in diam_gm.toml.
 
 Two rows are missed. Noise at ff_1v62_70c_rh reads 7.53 uVrms after three recorded attempts
 (doc/failures.rst, doc/noise.rst), where the ladder's impedance level sets the floor.
@@ -194,12 +194,12 @@ level, supply current on the speech envelope, and the drawn core.
 
 ![diam_gm_core](doc/diam_gm_layout.png)
 
-diam_gm_core is 353.3 um by 90.1 um (31,830 um²), drawn by layout/diam_gm.py on the kit's
+diam_gm_core is 629.3 um by 96.1 um (60,474 um²), drawn by layout/diam_gm.py on the kit's
 layers (doc/diam_gm_layout.png is that script's picture of it). The M1 pair sits in two rows in
 ABBA over BAAB order, with each side's devices in an n-well tied to its own x and dummies at the
 row ends. M2, M3 and M4 of both sides share one mirrored row, with the cascodes in a row above.
 R1 is one row of 136 units and two dummies, the halves interleaved and mirrored about the
-centre tap, with each tap's switches below it. The compensation capacitors and their
+centre tap, with each tap's switches below it. Its 4 um wide units set the cell's width. The compensation capacitors and their
 zero-nulling resistors sit beside the M2 row. It is clean in the kit's KLayout deck and in
 Magic's full rules, and matches its schematic in Netgen.
 
