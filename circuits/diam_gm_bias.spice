@@ -143,9 +143,12 @@ XRb_n inn vicm vss sky130_fd_pr__res_high_po w=0.35 l=500
 
 * vicm: replica input leg at M1 density
 * x must sit in a window from y plus M1's drain swing up to vdd less the top source's drop.
-* The replica holds x_r - y_r at 5/11 of vdd - y_r, by ratios of res_high_po units alone, so
+* The replica holds x_r - y_r at 7/15 of vdd - y_r, by ratios of res_high_po units alone, so
 * x follows the M2 threshold and the supply but not the sheet resistance. A level shift of a
-* mirrored current through a resistor moved x by 53 mV between the resistor corners.
+* mirrored current through a resistor moved x by 53 mV between the resistor corners. 7/15
+* balances the room under M1's cascode at the negative peak against the room under the top
+* sources and feeds at the positive peak: at 5/11 thd read -63.3 dB at ff, 1.62 V, 70 C with low
+* resistors, and at 9/19 -64.8 dB at ss_1v62_0c.
 Xtop_r0 x_r vbp vdd vss diam_gm_src
 Xtop_r1 x_r vbp vdd vss diam_gm_src
 Xtop_r2 x_r vbp vdd vss diam_gm_src
@@ -153,17 +156,17 @@ XM1_r m_r vicm x_r x_r sky130_fd_pr__pfet_01v8_lvt w=25 l=4 nf=1 ad=7.25 as=7.25
 XM1c_r y_r vicm m_r x_r sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 XM2_r y_r y_r vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* x_r to y_r in 20 units, tapped 11 units above y_r; 0.15 uA that M1_r does not carry
+* x_r to y_r in 20 units, tapped 15 units above y_r; 0.15 uA that M1_r does not carry
 XRs1 x_r r1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRs2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRs3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRs4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRs5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRs6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRs5 r4 s_r vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRs6 s_r r6 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRs7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRs8 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRs9 r8 s_r vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRs10 s_r r10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRs9 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRs10 r9 r10 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRs11 r10 r11 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRs12 r11 r12 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRs13 r12 r13 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -180,7 +183,7 @@ Xtail_v tail_v vbp vdd vss diam_gm_src
 XPv_a vicm s_r tail_v tail_v sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPv_b dio_v lvl tail_v tail_v sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* its reference, a quarter of the way from the replica's M2 gate to vdd
+* its reference, 7 units of 20 from the replica's M2 gate towards vdd
 * The divider's 0.3 uA adds to the replica diode's current and is part of the setting.
 XRl1 vdd l1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRl2 l1 l2 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -194,10 +197,10 @@ XRl9 l8 l9 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRl10 l9 l10 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRl11 l10 l11 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRl12 l11 l12 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRl13 l12 l13 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRl14 l13 l14 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRl15 l14 lvl vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRl16 lvl l16 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl13 l12 lvl vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl14 lvl l14 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl15 l14 l15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRl16 l15 l16 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRl17 l16 l17 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRl18 l17 l18 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRl19 l18 l19 vss sky130_fd_pr__res_high_po w=0.35 l=200

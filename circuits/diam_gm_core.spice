@@ -120,7 +120,8 @@ XM4c_n rep_n vbn d4_n vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=1 ad=4.35 as
 * In common mode the ladder carries no current, so x and y are both high-impedance nodes and
 * the loop needs the pole splitting that this gives. The common-mode loop at full bias is the
 * worst case. A 30 um resistor left it 45.8 degrees on the extracted core at fast, hot, 1.62 V;
-* at 5 um the zero sits well above the crossover and the schematic gives 67 degrees there.
+* at 5 um the zero sits well above the crossover. With M2 doubled the same values give 58.9
+* degrees at worst on the extracted core (ff_1v98_70c), so they are kept.
 XRz_p y_p cz_p vss sky130_fd_pr__res_high_po w=0.35 l=5
 XCc_p cz_p f_p sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XRz_n y_n cz_n vss sky130_fd_pr__res_high_po w=0.35 l=5

@@ -303,7 +303,50 @@ Review of the changes for the fourth corner
 
 The changes above (vicm reference, source and boost units, compensation, the split of diam_gm,
 the new rows) went to one fresh reviewer with the specification and the plan. It worked cases
-by hand and ran no simulation. Its three findings are entered here.
+by hand and ran no simulation. Its three findings are entered here as K1 to K3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - The test mux's follower load draws about 11 uA in test mode only, so tm_current read
+       1.27 at tt, and a clamp that lost one of its four legs still read 1.02 and passed.
+     - hides a fault
+     - The mux copy in tm_settle takes both muxes' current out of the figure: 1.02 at tt, and a
+       clamp with one leg shorted reads 0.775 (scratch run at tt).
+     - tm_current at every corner
+   * - K2
+     - The low-state row judged only the outputs, which the output amplifier's own loop sets,
+       while vicm stayed near 0.15 V and x outside its window.
+     - hides a fault
+     - The row now requires the start-up conditions and the replica's two inputs within 10 mV,
+       so it is missed. vicm can rise only on the error amplifier's 0.5 uA into 200 nF of
+       coupling capacitors. A start-up path that drives vicm is not built; four attempts are in
+       doc/failures.rst.
+     - low_state (pending)
+   * - K3
+     - The replica's level shift was a mirrored current through a resistor, so x moved 53 mV
+       with the resistor corner, the wrong way for both ends of the window.
+     - erodes margin
+     - The replica holds x_r - y_r at 5/11 of vdd - y_r by a ratio of res_high_po units. At the
+       crossing ss, 1.62 V, 0 C with low resistors thd went from -52.3 to -59.1 dB, and at ff,
+       1.62 V, 70 C with low resistors from -54.1 to -61.9 dB (scratch runs).
+     - thd at every corner; doc/crossings.rst
+
+Review of the four-corner design and of the halved impedance level
+------------------------------------------------------------------
+
+The landed four-corner design was read with its reports, and its noise miss led the plan to
+halve the ladder's impedance level (R1 = 9.95 kOhm and RF = 28.1 kOhm at 15 dB). One fresh
+reviewer read the specification, the changed plan and the landed circuits by hand and ran no
+simulation. The findings carry the plan's numbers. H1, H2 and H4 (and the CI time in G2) are
+built by the next change, so their rows name the row or run that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -315,26 +358,68 @@ by hand and ran no simulation. Its three findings are entered here.
      - Fix or reason for none
      - Covered by
    * - G1
-     - The test mux's follower load draws about 11 uA in test mode only, so tm_current read
-       1.27 at tt, and a clamp that lost one of its four legs still read 1.02 and passed.
-     - hides a fault
-     - The mux copy in tm_settle takes both muxes' current out of the figure: 1.02 at tt, and a
-       clamp with one leg shorted reads 0.775 (scratch run at tt).
-     - tm_current at every corner
+     - Noise 7.53 uVrms at ff_1v62_70c_rh on the extracted core and 7.05 to 7.51 uVrms at five
+       crossings, after three attempts at the first level that moved it by at most 0.25 uV.
+     - blocks noise
+     - The ladder's impedance level is halved, with M2, M3, their cascodes, the feeds and the
+       cancel sources doubled. 6.164 uVrms at ff_1v62_70c_rh on the extracted core, and the
+       breakdown in doc/noise.rst lands on the plan's estimate.
+     - noise at every corner, extracted; doc/crossings.rst
    * - G2
-     - The low-state row judged only the outputs, which the output amplifier's own loop sets,
-       while vicm stayed near 0.15 V and x outside its window.
-     - hides a fault
-     - The row now requires the start-up conditions and the replica's two inputs within 10 mV,
-       so it is missed. vicm can rise only on the error amplifier's 0.5 uA into 200 nF of
-       coupling capacitors. A start-up path that drives vicm is not built; four attempts are in
-       doc/failures.rst.
-     - low_state (pending)
+     - CI took 32.8 minutes against its 30-minute aim, set by the mismatch benches and the
+       decay runs, and the change adds devices.
+     - misses the CI aim
+     - Not built in this change. The CI time of this change is printed by .ci/run and given in
+       the README. The next change builds H4's levers.
+     - .ci/run prints its time
    * - G3
-     - The replica's level shift was a mirrored current through a resistor, so x moved 53 mV
-       with the resistor corner, the wrong way for both ends of the window.
+     - Thin margins at met rows: thd -62.0 dB at ss_1v62_0c, the worst mismatch gain
+       -0.2956 dB at ff_1v62_70c_rh, stb_oa_cm 57.6 degrees.
      - erodes margin
-     - The replica holds x_r - y_r at 5/11 of vdd - y_r by a ratio of res_high_po units. At the
-       crossing ss, 1.62 V, 0 C with low resistors thd went from -52.3 to -59.1 dB, and at ff,
-       1.62 V, 70 C with low resistors from -54.1 to -61.9 dB (scratch runs).
+     - Targets of -63 dB, ±0.27 dB and 50 degrees at the four corners and the 16 crossings. The
+       force switch is lvt and four times as wide (doc/failures.rst), which brought thd at
+       ss_1v62_0c to -73.9 dB.
+     - thd, gain_mc and the stb rows at every corner; doc/crossings.rst
+   * - H1
+     - A start-up path released by a level with hysteresis lets go within microseconds and
+       chatters until the inputs sit about 0.22 V below vicm.
+     - low_state passes with the inputs far off
+     - Not built in this change: a vicm-low detector firing a one-shot of at least 0.75 ms, and
+       low_state requiring both inputs within 5 mV of vicm, are the next change.
+     - low_state at every corner (pending)
+   * - H2
+     - A precharge loop bench with one branch and the capacitors in place never sees the start
+       of the charge, where each branch carries about 0.5 mA.
+     - hides ringing
+     - Not built in this change: stb_precharge with both branches and M1's gates, at the end of
+       the charge and at its start with the 100 nF replaced by DC sources, is the next change.
+     - stb_precharge at every corner (pending)
+   * - H3
+     - M4 doubled with M2 and M3 would double the replica difference into diam_env, start the
+       boost 6 dB lower and double the mismatch loop gain.
+     - skews the envelope
+     - M4 stays one 15/5 um device a side with its 15 um cascode, an eighth of M2. The model's
+       and the burst bench's replica currents are an eighth of M2 on the new unit. decay reads
+       8.84 ms at tt_1v80_27c, as before the change.
+     - decay, tm_settle and the model bench at every corner
+   * - H4
+     - The two circuit faults rerun long transients at every corner, and the mismatch benches
+       solve many operating points a sample, so CI grows with the added devices.
+     - misses the CI aim
+     - Not built in this change: faults on sample-free short benches, a mismatch sample that
+       reuses its first operating point, and nf devices in diam_gm_bias are the next change.
+     - .ci/run prints its time
+   * - H5
+     - Doubled lead capacitors across RF would not match the summing node, whose capacitance
+       does not double, and the OA's feedback factor rises from about 0.28 to 0.39.
+     - may cut stb_oa
+     - The lead capacitors keep their value, and stb_oa runs at every corner and crossing.
+     - stb_oa_dm and stb_oa_cm at every corner; doc/crossings.rst
+   * - H6
+     - The halving keeps THD's margins as they were, so -62.0 dB at ss_1v62_0c and -59.07 dB at
+       ss, 1.62 V, 0 C with low resistors stay short of -63 dB.
+     - crossing_thd stays open
+     - The replica fraction was swept from 5/11 to 1/2 and met -63 dB at no fraction across
+       ss_1v62_0c, its low-resistor crossing and ff_1v62_70c_rh. The limit was the force
+       switch's drop under the feeds, and the lvt switch fixed it at 5/11 (doc/failures.rst).
      - thd at every corner; doc/crossings.rst

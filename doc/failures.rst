@@ -228,7 +228,7 @@ Distortion at fast transistors, high resistors, 1.62 V and 70 C
      ss_1v62_0c. A 256/8 unit gave -66.4 dB at ss_1v62_0c, but its thd transient at the ff corners
      ran more than five times as long and was stopped, so it was not kept.
 
-  #. The replica's level shift became a ratio of res_high_po units (design review G3), which
+  #. The replica's level shift became a ratio of res_high_po units (design review K3), which
      moved x by 53 mV less across the resistor corners: -69.1 dB at ff_1v62_70c_rh and -62.0 dB
      at ss_1v62_0c on the extracted core (run full1), and at the crossings with low resistors
      -59.1 dB at ss, 1.62 V, 0 C (from -52.3) and -61.9 dB at ff, 1.62 V, 70 C (from -54.1).
@@ -243,11 +243,12 @@ Noise at fast transistors, high resistors, 1.62 V and 70 C
 ----------------------------------------------------------
 
 :Seen: noise gave 7.50 uVrms at ff_1v62_70c_rh against 7 (schematic), and 7.53 uVrms on the
-  extracted core after the distortion fixes above.
+  extracted core after the distortion fixes above, with R1 = 20 kOhm and RF = 56.2 kOhm at 15 dB.
 :Cause: the breakdown in doc/noise.rst. At 70 C with high resistors, M1's thermal noise at 4 uA,
   the M1 sinks, R1 itself and M2 with M3 each give 2.3 to 3.6 uVrms. Every one of them is set by
   the impedance level (R1 = 20 kOhm at 15 dB) or by M1's current.
-:Fix: not found yet. Three attempts, each a `signoff sim ... noise gain` run at ff_1v62_70c_rh:
+:Attempts: three at the first impedance level, each a `signoff sim ... noise gain` run at
+  ff_1v62_70c_rh:
 
   #. Output amplifier input pair at four times the area (80/2 in eight fingers): 7.447 uVrms,
      and the output amplifier's differential phase margin fell from 73.5 to 62.8 degrees. Not kept.
@@ -258,9 +259,10 @@ Noise at fast transistors, high resistors, 1.62 V and 70 C
      -0.190 dB. M1's thermal noise falls, but the sinks' and top sources' noise rises with their
      current. Not kept.
 
-  Halving R1 and RF would lower every term but M1's by about 3 dB; it doubles the signal
-  currents and the full-bias current, and changes the plan, so it is not made.
-  The row stands in signoff/pending with its best figure.
+:Fix: the ladder's impedance level is halved (R1 = 9.95 kOhm and RF = 28.1 kOhm at 15 dB, a
+  unit of 4 um by 2.4 um at the same counts), with M2, M3, their cascodes, the feeds and the
+  cancel sources doubled. The noise bench gives 6.164 uVrms at ff_1v62_70c_rh on the extracted
+  core (run folder scratch/x1, not kept), and doc/noise.rst has the new breakdown.
 
 Phase margin of the FVF loop on the extracted core
 --------------------------------------------------
@@ -354,3 +356,43 @@ Start-up path for vicm
   at DC (switches that tie the inputs to vicm, charge current from a boost output of the replica
   amplifier while it saturates, and an RC hold of at least 0.7 ms) is the next thing to try.
 :Fix: none yet. The circuit is as before, and low_state stays in signoff/pending with 2500 us.
+
+Sense switch held off by body effect
+------------------------------------
+
+:Seen: with the ladder halved, the sense switches were widened to regular 32/64 um devices for
+  the 250 Ohm aim. benches/blocks/sense_ron.sp read 5.1 kOhm at ss_1v62_0c, near x = 0.89 V.
+:Cause: at mid supply both devices have their source 0.7 to 0.9 V above their body, and at ss,
+  0 C the threshold rise leaves them with almost no overdrive, whatever their width.
+:Fix: lvt devices, nfet 48/0.15 and pfet 96/0.35 um with the well on vdd. The worst of the 20
+  points (four corners and 16 crossings) is 183 Ohm, at ss, 1.62 V, 0 C. A pfet in a well tied to
+  x gave 202 Ohm at 64 um and was not needed.
+
+Distortion at the halved level from the force switch
+----------------------------------------------------
+
+:Seen: with R1 and RF halved, thd gave -58.7 dB at ss_1v62_0c (it was -62.0 dB before the
+  change), and -56.9 dB at the crossing ss, 1.62 V, 0 C with low resistors. A scratch copy of
+  the thd deck that also wrote x, y, f and the summing nodes (not kept) showed where it came from.
+:Cause: the force switch carries M2's whole current, which doubled with the level. The regular
+  2/4 um switch added about 20 mV to the force node's peak, where the feeds sit with 0.31 V
+  across them at 1.62 V and are leaving saturation. x followed the input just as before
+  (-61.5 dB at both levels); the extra distortion came after it.
+:Attempts: first the plan's lever, the vicm replica's fraction (x - y held at j/k of vdd - y),
+  at thd on ss_1v62_0c, ss, 1.62 V, 0 C with low resistors, and ff_1v62_70c_rh:
+
+  ====== ======== ============= ============== ================
+  j/k    fraction ss_1v62_0c    ss 1.62 V 0 C  ff_1v62_70c_rh
+                                low resistors
+  ====== ======== ============= ============== ================
+  5/11   0.455    -58.67 dB     -56.91 dB      -69.47 dB
+  7/15   0.467    -60.08 dB     -58.07 dB      -74.21 dB
+  8/17   0.471    -60.52 dB     -58.46 dB      -69.69 dB
+  9/19   0.474    -60.85 dB     -58.77 dB      -67.11 dB
+  5/10   0.500    -57.78 dB     -63.59 dB      -57.42 dB
+  ====== ======== ============= ============== ================
+
+  No fraction met -63 dB at all three, because both ends of the window were short at once.
+:Fix: the force switch is lvt and four times as wide (nfet 8/0.15, pfet 16/0.35 um). At the
+  fraction of 5/11, thd went to -73.9 dB at ss_1v62_0c, -70.5 dB at the low-resistor crossing
+  and -69.0 dB at ff_1v62_70c_rh, so the fraction stays where it was.

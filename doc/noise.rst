@@ -4,74 +4,84 @@ Noise breakdown
 The input-referred noise of Diam at 15 dB and idle bias is set almost entirely by the
 transconductor. The figures below are from `make noise-split CORNER=ff_1v62_70c_rh`
 (run folder build/noise_split, not kept), the worst corner, with every block as its schematic.
-The noise bench on the extracted core gives 7.53 uVrms, so extraction adds nothing that matters
-here. The row's limit is 7 uVrms, and this corner misses it.
+The split totals 6.165 uVrms there. The row's limit is 7 uVrms, and the design aims at
+6.3 uVrms on the schematic and 6.5 uVrms on the extracted core.
 
 The split integrates each device's output noise density from 20 Hz to 20 kHz, referred to the
 input by the gain at each frequency (diam/noise_split.py). Groups take both sides and every copy
-of a device together. Their sum, 7.475 uVrms, comes within 1% of the total, 7.526 uVrms; the rest
-is the fixture's source and the smaller devices.
+of a device together. The devices sum to 6.103 uVrms, and the fixture's two 1 kOhm sources make
+up the rest (0.87 uVrms). The plan's column is its estimate for the halved ladder, scaled from
+the breakdown of the first level (R1 = 20 kOhm and RF = 56.2 kOhm at 15 dB, 7.53 uVrms in all).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 12 12 42
+   :widths: 34 10 10 10 36
 
    * - Group
      - uVrms
-     - Share
+     - Plan
+     - First level
      - How it enters
    * - M1 pair (diam_gm_core xm1)
+     - 3.63
      - 3.64
-     - 23%
-     - in series with the input; thermal 3.18, flicker 1.77, at 4 uA a side
+     - 3.64
+     - in series with the input, at 4 uA a side
    * - M1 sinks, degeneration resistors (diam_gm_bias xsnk)
+     - 2.49
+     - 2.3
      - 3.13
-     - 17%
      - sink current noise moves M1's Vsg and the ladder current, as i·(1/gm1 + R1/2)
-   * - R1 (diam_gm_core ladder, 20 kOhm at 15 dB)
+   * - R1 (diam_gm_core ladder, 9.95 kOhm at 15 dB)
+     - 2.11
+     - 2.10
      - 2.97
-     - 16%
      - in series with the input, 4kT·R1 with high resistors at 70 C
+   * - output amplifier, input pair, first-stage sinks and top sources
+     - 1.95
+     - 1.9
+     - 1.9
+     - divided by the amplifier's input pair gm, then by the gain
    * - M3 output copies
+     - 1.68
+     - 1.7
      - 2.37
-     - 10%
-     - own current noise into the summing nodes, 1.5 uA idle
+     - own current noise into the summing nodes, 3 uA idle
    * - M2 force devices
+     - 1.65
+     - 1.6
      - 2.32
-     - 10%
      - copied by M3 through the shared gate
    * - M1 sinks, devices
+     - 1.33
+     - 1.2
      - 1.68
-     - 5%
      - as the sink resistors
-   * - output amplifier first-stage sinks
-     - 1.26
-     - 3%
-     - divided by the amplifier's input pair gm, then by the gain
-   * - top sources, resistors and devices
-     - 1.36
-     - 3%
-     - through the sense switch into the ladder
-   * - output amplifier input pair
-     - 1.37
-     - 3%
-     - 0.97 a side, mostly flicker
    * - feedback resistors RF
+     - 0.91
+     - 0.9
      - 1.28
-     - 3%
-     - 0.91 a side, referred as sqrt(4kT·R1·R1/(2·RF))
+     - sqrt(4kT·R1·R1/(2·RF))
+   * - top sources, resistors and devices
+     - 0.66
+     - 1.0
+     - 1.36
+     - through the sense switch into the ladder
    * - everything else
+     - 1.02
+     - 1.3
      - 1.8
-     - 6%
-     - cmfb sources and sinks, feeds, cancel sources, sense switch, bias resistors
+     - feeds and cancel sources (0.78), cmfb sources and sinks, sense switch, bias resistors
 
-At the other corners the noise bench gives 6.67 uVrms at tt_1v80_27c, 6.68 at ss_1v62_0c and 6.97 at
-ff_1v98_70c (extracted core, noise bench of the sign-off set). The corner that misses combines
-the hot temperature, which raises every thermal term, with high resistors, which raise R1 and
-the sinks' referral through it, and with fast transistors, whose low M2 gate voltage leaves the
-M1 sinks little room for degeneration.
+Each term lands within 0.2 uV of the plan's estimate, except the top sources, which come out
+lower. Every term but M1's own fell with the level, and M1's pair is now over a third of the
+total power.
 
-The largest terms are all set by the impedance level of the ladder or by M1's current. Raising
-M1's current trades its thermal noise against the sinks' and top sources' noise, and lowering
-M2's idle current costs sink headroom and gain accuracy (doc/failures.rst). Halving R1 and RF
-would lower every term but M1's by about 3 dB.
+M1's current stays at 4 uA a side. At 5 uA (ten top sources and ten sink legs a side, a scratch
+run at ff_1v62_70c_rh and ss_1v62_0c) the noise fell only from 6.164 to 6.040 uVrms, because the
+sinks' noise rises with their current, while thd at ss_1v62_0c went from -73.9 to -65.7 dB, the
+idle gain error at ff_1v62_70c_rh from -0.133 to -0.146 dB, and the idle current up by 2 uA.
+
+The noise bench on the extracted core reads the same as the schematic to within 0.004 uVrms at
+every corner, so extraction adds nothing that matters here. Its figures at each corner are in
+the README's results table.
