@@ -36,14 +36,18 @@ xmt5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.
 xmt6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt8 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1p dc_p sum_p tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=2.9 as=2.9 pd=47.0 ps=47.0
-xm1n dc_n sum_n tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=2.9 as=2.9 pd=47.0 ps=47.0
+* 80 um pair: less flicker noise, and a little more gm than at 40 um
+xm1p dc_p sum_p tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xm1n dc_n sum_n tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
 
 * cascodes, gates on the divider at 0.25*vdd
 * Both ends of the cascode window follow the supply, so a tap of the vcm divider keeps the
 * lvt pair and the cascodes saturated at every corner without a bias branch.
-xm2p gn_p vbc dc_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2n gn_n vbc dc_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The cascodes are 32 um wide for a low VSG, which leaves the pair about 0.21 V of drain at ff,
+* 1.62 V, 70 C instead of 0.19 V. The pair's output resistance sets the first stage's DC gain,
+* and the amplifier's DC loop gain shows up directly in the chain's gain error.
+xm2p gn_p vbc dc_p vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2n gn_n vbc dc_n vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * class-AB bias stacks, 0.5 uA each
 xdp1 dp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.5 l=0.5 nf=1 ad=5.37 as=5.37 pd=37.58 ps=37.58
@@ -71,12 +75,14 @@ xcm_p4 gn_p vcmg vss diam_oa_sink
 xcm_p5 gn_p vcmg vss diam_oa_sink
 xop_p outp gp_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xon_p outp gn_p vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* Miller capacitors 23 um square: at 20 um the common-mode loop had 44 degrees at ss, 1.62 V,
-* 0 C with low resistors and capacitors, where the capacitors are smallest.
-xrzn_p gn_p zn_p vss sky130_fd_pr__res_high_po w=0.35 l=22
-xccn_p zn_p outp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xrzp_p gp_p zp_p vss sky130_fd_pr__res_high_po w=0.35 l=22
-xccp_p zp_p outp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* Miller capacitors 21 um square with 40 um zero resistors. The smaller capacitors raise the
+* loop gain at 3 kHz at ff, 1.62 V, 70 C with high resistors from 54.5 dB (23 um with 22 um
+* resistors) to 56.3 dB. The longer resistor moves the zero from about 8 MHz down to about
+* 5 MHz at tt, and its phase lead pays for the higher crossover.
+xrzn_p gn_p zn_p vss sky130_fd_pr__res_high_po w=0.35 l=40
+xccn_p zn_p outp sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xrzp_p gp_p zp_p vss sky130_fd_pr__res_high_po w=0.35 l=40
+xccp_p zp_p outp sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * second stage, n side
 xtop_n gp_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -89,16 +95,19 @@ xcm_n4 gn_n vcmg vss diam_oa_sink
 xcm_n5 gn_n vcmg vss diam_oa_sink
 xop_n outn gp_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xon_n outn gn_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xrzn_n gn_n zn_n vss sky130_fd_pr__res_high_po w=0.35 l=22
-xccn_n zn_n outn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xrzp_n gp_n zp_n vss sky130_fd_pr__res_high_po w=0.35 l=22
-xccp_n zp_n outn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xrzn_n gn_n zn_n vss sky130_fd_pr__res_high_po w=0.35 l=40
+xccn_n zn_n outn sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xrzp_n gp_n zp_n vss sky130_fd_pr__res_high_po w=0.35 l=40
+xccp_n zp_n outn sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * output common-mode amplifier, 1 uA tail
+* The pair is 2 um by 2 um for a lower gm. The common-mode loop crosses near the pole at vcmg
+* with its eleven sink gates, and with 21 um Miller capacitors a 4/2 pair left it 50.3 degrees
+* at ss, 1.62 V, 0 C with low resistors (55.3 with 2/2). A longer pair starves the tail there.
 xct1 ctail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xct2 ctail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc1 vcmg ocm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc2 cref vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xc1 vcmg ocm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc2 cref vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcd1 vcmg vcmg vss diam_oa_sink
 xcd2 cref cref vss diam_oa_sink
 
