@@ -396,3 +396,39 @@ Distortion at the halved level from the force switch
 :Fix: the force switch is lvt and four times as wide (nfet 8/0.15, pfet 16/0.35 um). At the
   fraction of 5/11, thd went to -73.9 dB at ss_1v62_0c, -70.5 dB at the low-resistor crossing
   and -69.0 dB at ff_1v62_70c_rh, so the fraction stays where it was.
+
+Output amplifier loop gain at the halved RF
+-------------------------------------------
+
+:Seen: with RF halved, the output amplifier's differential loop gain at 3 kHz at ff_1v62_70c_rh
+  was 54.6 dB at idle and 54.5 dB at full bias against the 55 dB it needs, and over the 16
+  crossings stb_oa_cm reached 50.04 degrees at ss, 1.62 V, 0 C with low resistors.
+:Cause: the heavier load halves the second stage's gain, while the Miller capacitors set the
+  crossover as before.
+:Attempts: schematic runs of stb_oa, thd, noise and gain at the four corners and crossings.
+
+  #. Output stage quiescent current 30% higher (translinear diodes or output devices resized).
+     The amplifier's own THD improved, but chain thd at ff, 1.62 V, 70 C with low resistors went
+     from -63.28 to -62.94 dB, because the amplifier's crossover H3 (about -74.5 dB at the
+     summing nodes) partly cancels the transconductor's H3 (about -62.2 dB). Not kept.
+  #. First-stage cascodes 16/1 um: the first stage lost 3.2 dB of gain at ff_1v62_70c_rh,
+     because their larger Vsg squeezed the input pair's drain. Not kept.
+  #. A 5 uA first-stage tail with six sinks a side: 56.6 dB at 3 kHz, but stb_oa_cm fell to
+     45.9 degrees at ss, 1.62 V, 0 C with low resistors. Not kept.
+  #. Miller capacitors 21 um square with the old 4/2 um common-mode pair: stb_oa_cm 50.3
+     degrees at that crossing, where the common-mode loop crosses near the pole of vcmg and its
+     eleven sink gates.
+:Fix: Miller capacitors 21 um square with 40 um zero resistors (the zero from about 8 to
+  5 MHz), the input pair twice as wide (80/1 um), first-stage cascodes 32/0.5 um, and the
+  common-mode pair 2/2 um (2/4 um left its tail with 0.13 V at ss_1v62_0c). The loop gain at
+  3 kHz is 56.3 dB or more at every corner and crossing, stb_oa_cm 55.3 degrees or more, and the
+  noise at ff_1v62_70c_rh fell from 6.165 to 6.084 uVrms.
+
+Loop gain read from a current-driven block
+------------------------------------------
+
+:Seen: in the output amplifier's drive bench, output over summing-node voltage with a current
+  drive read 2.5 to 5 dB below the loop gain from the probe.
+:Cause: the drive current returns through RF into the output, so RF loads that ratio, while in
+  the chain RF carries almost no error current.
+:Fix: benches/blocks/oa_drive.sp breaks the loop with the same probe as stb_oa.
