@@ -82,6 +82,8 @@ mc: logic gds
 # at a time, since signoff sim refuses it over several corners at once; misses do not stop it
 crossings: logic gds
 	rm -rf build/crossings
+	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit.txt
 	-signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(call commas,$(CROSS_LOW) $(CROSS_HIGH)) \
 		--samples 0 -j $(JOBS) --out build/crossings/short
 	-signoff sim $(CROSS_CONFIG) gain offset --corner $(call commas,$(CROSS_LOW)) \

@@ -33,75 +33,87 @@ pin for the production tester.
 
 The transconductor core (diam_gm_core) is drawn and simulated as its Magic extraction with
 capacitance; every other block is its schematic with estimated wire loads. Every figure below is
-from `signoff run signoff/diam.toml` and `signoff run signoff/diam_gm.toml` on commit 430f92b in
-a clean clone (reports under build/signoff there, not kept), whose circuits and benches are
-those of this commit. The diam run took 28 minutes on this machine's 8 cores and 157
-core-minutes of processor time, so on 2 cores it would take at least 79 minutes; that was not
-run. `.ci/run` on commit 9999750, in a clean clone with an empty HOME, printed the same table
-(its values.csv equal in every figure), exited 0 and took 2631 s with 255 core-minutes of
-processor time while other runs shared the machine. Mismatch rows are the worst of 40
-fixed-seed samples. A bold figure misses its limit and stands in signoff/pending.
+from `.ci/run` on commit c1ef24d in a clean clone beside a copy of shared/, with an empty HOME
+(reports under build/signoff there, not kept). Its circuits and benches are those of this
+commit. It exited 0, with diam SIGNOFF OPEN (low_state is the one row that fails, and it stands
+in signoff/pending) and diam_gm SIGNOFF PASS, and took 4464 s on 8 cores while `make crossings`
+ran on the same machine for the whole of it, so the time says little about CI's own length.
+Mismatch rows are the worst of 40 fixed-seed samples. A bold figure misses its limit and stands
+in signoff/pending.
 
 | row | figure | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | ff_1v62_70c_rh |
 |---|---|---|---|---|---|---|
-| chain | whole chain with its logic, worst gain error, dB | ±0.25 | -0.041 | -0.026 | -0.058 | -0.116 |
-| noise | input noise, 20 Hz to 20 kHz, 15 dB, idle, uVrms | ≤ 7 | 6.67 | 6.68 | 6.97 | **7.53** |
-| thd | 3 dB, 1.6 Vpp out, dB | ≤ -60 | -77.2 | -62.0 | -69.7 | -69.1 |
-| gain_idle | worst gain error, idle bias, dB | ±0.25 | -0.058 | -0.041 | -0.109 | -0.157 |
-| gain_full | worst gain error, full bias, dB | ±0.25 | 0.050 | 0.082 | 0.035 | 0.046 |
-| gain_mc | worst of 40 mismatch samples, dB | ±0.3 | 0.215 | 0.244 | -0.249 | -0.296 |
-| psrr | lowest of 40 samples, tmode 0 and 1, dB | ≥ 50 | 71.6 | 69.8 | 73.0 | 69.6 |
-| offset_mc | largest of 40 samples, tmode 0 and 1, mV | ±40 | 16.3 | 18.3 | 15.7 | 17.7 |
-| tm_settle | deviation from final gain 200 us after tm, dB | ≤ 0.1 | 0 | 0.0001 | 0.0001 | 0 |
-| idle_current | supply current at idle, uA | ≤ 130 (tt) | 46.5 | | | |
-| decay | added bias to 37% after a burst, ms | 5 to 20 | 8.84 | 9.33 | 8.70 | 10.94 |
-| startup | settled after power-up, us | ≤ 2000 | 163 | 117 | 293 | 321 |
-| stb_oa_dm | output amplifier, differential, deg | ≥ 45 | 70.2 | 68.7 | 70.9 | 76.5 |
-| stb_oa_cm | output amplifier, common mode, deg | ≥ 45 | 58.4 | 59.0 | 57.6 | 65.4 |
-| stb_cmfb | summing-node common-mode loop, deg | ≥ 45 | 90.9 | 92.8 | 91.4 | 92.2 |
-| stb_fvf | FVF loop, worst setting and bias, deg | ≥ 45 | 66.7 | 72.5 | 64.6 | 67.5 |
-| model_noise | model against the chain's .noise, dB | ±1 | -0.031 | -0.046 | -0.019 | -0.035 |
-| speech_current (stretch) | model current on speech over test-mode current | ≤ 0.6 | 0.524 | 0.500 | 0.554 | 0.533 |
+| chain | whole chain with its logic, worst gain error, dB | ±0.25 | -0.036 | -0.027 | -0.050 | -0.092 |
+| noise | input noise, 20 Hz to 20 kHz, 15 dB, idle, uVrms | ≤ 7 | 5.44 | 5.22 | 5.85 | 6.08 |
+| thd | 3 dB, 1.6 Vpp out, dB | ≤ -60 | -70.6 | -67.8 | -67.8 | -75.7 |
+| gain_idle | worst gain error, idle bias, dB | ±0.25 | -0.048 | -0.036 | -0.093 | -0.130 |
+| gain_full | worst gain error, full bias, dB | ±0.25 | 0.035 | 0.045 | 0.025 | 0.030 |
+| gain_mc | worst of 40 mismatch samples, dB | ±0.3 | -0.144 | -0.135 | -0.188 | -0.255 |
+| psrr | lowest of 40 samples, tmode 0 and 1, dB | ≥ 50 | 74.7 | 72.4 | 76.3 | 74.0 |
+| offset_mc | largest of 40 samples, tmode 0 and 1, mV | ±40 | -14.8 | -16.5 | -13.3 | -16.0 |
+| tm_settle | deviation from final gain 200 us after tm, dB | ≤ 0.1 | 0 | 0 | 0.0001 | 0 |
+| idle_current | supply current at idle, uA | ≤ 130 (tt) | 52.6 | | | |
+| decay | added bias to 37% after a burst, ms | 5 to 20 | 8.84 | 9.33 | 8.71 | 10.94 |
+| startup | settled after power-up, us | ≤ 2000 | 170 | 123 | 295 | 302 |
+| stb_oa_dm | output amplifier, differential, deg | ≥ 45 | 71.6 | 70.6 | 71.6 | 79.7 |
+| stb_oa_cm | output amplifier, common mode, deg | ≥ 45 | 63.1 | 63.9 | 62.3 | 69.7 |
+| stb_cmfb | summing-node common-mode loop, deg | ≥ 45 | 95.4 | 96.5 | 96.3 | 96.3 |
+| stb_fvf | FVF loop, worst setting and bias, deg | ≥ 45 | 59.4 | 59.4 | 58.9 | 59.2 |
+| model_noise | model against the chain's .noise, dB | ±1 | 0.032 | 0.020 | 0.040 | 0.032 |
+| speech_current (stretch) | model current on speech over test-mode current | ≤ 0.6 | 0.420 | 0.398 | 0.448 | 0.427 |
 | logic_bench | failures and unknown outputs in Icarus | 0 | 0 | | | |
 | flow_violations | router DRC and antenna violations | 0 | 0 | | | |
 | flow_setup | worst setup slack, slow and fast, ns | ≥ 0 | 147.9 | | | |
 | flow_hold | worst hold slack, slow and fast, ns | ≥ 0 | 0.193 | | | |
-| precharge (own) | inputs against vicm as reset ends, mV | ≤ 20 | 4.31 | 4.27 | 3.99 | 4.10 |
+| precharge (own) | inputs against vicm as reset ends, mV | ≤ 20 | 4.46 | 4.32 | 4.22 | 4.43 |
 | startup_slow (own) | settled after a 5 ms ramp's end, us | ≤ 2000 | 0 | 0 | 0 | 0 |
 | low_state (own) | recovery from the low state, us | ≤ 2000 | **2500** | **2500** | **2500** | **2500** |
 | tm_current (own) | test-mode current as a share of idle to full bias | ≥ 0.9 | 1.02 | 1.07 | 0.97 | 1.01 |
-| atest_normal (own) | test pin in normal mode, idle and loud, mV | ≤ 5 | 3.8e-06 | 1.8e-06 | 6.8e-05 | 7.7e-05 |
+| atest_normal (own) | test pin in normal mode, idle and loud, mV | ≤ 5 | 3.8e-06 | 1.8e-06 | 6.6e-05 | 7.5e-05 |
 | atest_slope (own) | test pin against env in test mode | 0.8 to 1.2 | 0.925 | 0.855 | 0.951 | 0.949 |
-| gm_core (own, diam_gm.toml) | core alone, transconductance against 1/R1, dB | ±0.25 | -0.089 | -0.072 | -0.137 | -0.172 |
+| gm_core (own, diam_gm.toml) | core alone, transconductance against 1/R1, dB | ±0.25 | -0.077 | -0.064 | -0.118 | -0.144 |
 
 The logic and flow rows are judged at tt_1v80_27c alone, because the logic's testbench has no
 analog corner and the flow times its own slow and fast corners. A zero for startup_slow means
 that the chain had settled before the ramp ended. The planted faults are all caught in the same
 run: diam_env's test-mode clamp with its gate on vss fails tm_current, its decay sink drawn as
-one unit fails decay (4.72 ms at tt_1v80_27c), the tm synchroniser cut to one stage fails
+one unit fails decay (4.73 ms at tt_1v80_27c), the tm synchroniser cut to one stage fails
 logic_bench, and a missing via on one of R1's taps fails LVS in diam_gm.toml.
 
-Two rows are missed. Noise at ff_1v62_70c_rh reads 7.53 uVrms after three recorded attempts
-(doc/failures.rst, doc/noise.rst), where the ladder's impedance level sets the floor.
-low_state reads the whole run because vicm recovers from vss through its replica amplifier's
-0.5 uA into the coupling capacitors, about 0.2 s; four attempts at a start-up path are in
-doc/failures.rst. The thinnest margins among the rows met are thd at ss_1v62_0c (2 dB) and
-gain_mc at ff_1v62_70c_rh (0.004 dB).
+One row is missed. low_state reads the whole run because vicm recovers from vss through its
+replica amplifier's 0.5 uA into the coupling capacitors, about 0.2 s. Four attempts at a
+start-up path are in doc/failures.rst, and the path that the plan now gives (a vicm-low detector
+firing a one-shot) is not built yet. The noise row, missed at ff_1v62_70c_rh at the first
+impedance level (7.53 uVrms), is met since the ladder was halved (doc/noise.rst). The design
+aims at tighter figures than the limits at every corner and crossing: noise at most 6.5 uVrms
+on the extracted core, thd at most -63 dB, each mismatch gain within ±0.27 dB, idle and
+full-bias gain within ±0.2 dB and every loop at 50 degrees or more. All of them are met here,
+and the thinnest is gain_mc at ff_1v62_70c_rh (0.015 dB inside ±0.27 dB). The 16 crossings are
+in doc/crossings.rst.
 
-Idle supply current by block at tt_1v80_27c, from benches/blocks/idle_split.sp (extracted
-core, run folder idle_tt, not kept):
+Idle supply current by block at tt_1v80_27c, from benches/blocks/idle_split.sp on commit
+eda4d9f (extracted core, run folder scratch/idle_tt, not kept). The plan's budget for the halved
+ladder is 54 to 62 uA in all.
 
-| block | idle current |
-|---|---|
-| diam_gm (core and bias, vicm replica) | 19.1 uA |
-| diam_oa (two stages, output CMFB, vcm divider) | 20.3 uA |
-| diam_cmfb | 4.7 uA |
-| diam_env | 2.4 uA |
-| diam_tmux | below 1 nA |
-| total | 46.5 uA |
+| block | idle current | plan |
+|---|---|---|
+| diam_gm (core and bias, vicm replica) | 25.5 uA | 26 to 30 uA |
+| diam_oa (two stages, output CMFB, vcm divider) | 20.4 uA | 20 to 24 uA |
+| diam_cmfb | 4.2 uA | 5 uA |
+| diam_env | 2.4 uA | 2.5 uA |
+| diam_tmux | below 1 nA | |
+| total | 52.6 uA | 54 to 62 uA |
 
 The master bias diode draws its 1 uA from the bench's ibias source, not from vdd. The test mux's
 follower takes about 11 uA more in test mode only.
+
+Two block benches of benches/blocks/diam_blocks.toml, run by hand outside CI on the schematic,
+show what no row does. benches/blocks/sense_ron.sp sweeps a tap's sense switch over the FVF
+source's range: its on-resistance is at most 183 Ohm at ss_1v62_0c and 140 Ohm or less
+elsewhere, at the four corners and the 16 crossings (the aim is 250 Ohm, 2.5% of R1 at 15 dB).
+benches/blocks/oa_drive.sp loads diam_oa with an extra 20 kOhm a side at 0.4 V peak: each output
+gives 37.6 uA or more at every corner and crossing, with its loop gain at 3 kHz above its idle
+value at the peak.
 
 ## Model
 
@@ -122,34 +134,37 @@ imbalance, and full-scale and quarter-scale bursts). In the same command it runs
 own .noise and prints noise_err_db, the model's 15 dB idle noise against the chain's.
 `make model` writes the fitted parameters of each corner to build/model/CORNER.json.
 
-The figures of `make model` on this commit (run folders build/model/CORNER, not kept):
+The figures of `make model` on commit eda4d9f, whose circuits are those of this commit (run
+folders build/model/CORNER, not kept):
 
 | figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | ff_1v62_70c_rh |
 |---|---|---|---|---|
-| model noise, uVrms | 6.645 | 6.645 | 6.959 | 7.495 |
-| chain .noise, uVrms | 6.669 | 6.680 | 6.974 | 7.526 |
-| noise_err_db | -0.031 | -0.046 | -0.019 | -0.035 |
+| model noise, uVrms | 5.458 | 5.235 | 5.874 | 6.107 |
+| chain .noise, uVrms | 5.438 | 5.223 | 5.848 | 6.084 |
+| noise_err_db | 0.032 | 0.020 | 0.040 | 0.032 |
 | decay time constant, ms | 8.89 | 9.40 | 8.74 | 11.02 |
-| attack to 90%, us | 28.5 | 34.1 | 23.4 | 30.3 |
-| dead zone, share of full scale | 0.042 | 0.051 | 0.035 | 0.050 |
-| idle / test-mode current, uA | 45.7 / 90.6 | 41.3 / 85.2 | 51.3 / 97.0 | 47.1 / 91.1 |
-| floor (idle over test mode) | 0.504 | 0.485 | 0.529 | 0.517 |
-| speech_ratio | 0.524 | 0.500 | 0.554 | 0.533 |
+| attack to 90%, us | 28.4 | 34.1 | 23.3 | 30.2 |
+| dead zone, share of full scale | 0.043 | 0.052 | 0.035 | 0.050 |
+| idle / test-mode current, uA | 52.0 / 131.1 | 47.3 / 124.7 | 57.9 / 138.2 | 53.4 / 131.0 |
+| floor (idle over test mode) | 0.396 | 0.379 | 0.419 | 0.408 |
+| speech_ratio | 0.420 | 0.398 | 0.448 | 0.427 |
 
-The test-mode current leaves out the test mux's follower (11.2 uA at tt), as the tm_current
-row does; with it, the floor at tt would be 0.45. The model's idle current is the sum of its
-block runs and sits 0.8 uA under the chain's at tt.
+The envelope's figures (decay, attack, dead zone) are those of the first impedance level to
+within 0.001, because M4 stays one 15/5 um device a side and so diam_env sees the replica
+currents it saw before. The test-mode current leaves out the test mux's follower (11.2 uA at
+tt), as the tm_current row does. The model's idle current is the sum of its block runs and sits
+0.6 uA under the chain's at tt.
 
 The stretch row plays the synthetic speech envelope of tests/cases/speech_envelope.csv through
 the model: one talker with the talkspurt and pause statistics of ITU-T P.59 (Artificial
 conversational speech), 38.7% activity over a minute, at an active speech level of -26 dBFS with
 a crest factor of 15 dB, where 0 dBFS is a full-scale sine (1.6 Vpp differential output).
 tests/cases/speech_envelope.py writes it with a fixed seed. The stretch row is met at every corner: at
-tt the mean current on speech is 47.5 uA against 90.6 uA in test mode. Of that, 45.7 uA is idle
-bias, 1.75 uA is added bias and 0.02 uA is the output stage's extra current, because a fifth of
+tt the mean current on speech is 55.0 uA against 131.1 uA in test mode. Of that, 52.0 uA is idle
+bias, 3.0 uA is added bias and 0.05 uA is the output stage's extra current, because a fifth of
 the 2 ms frames peak above the dead zone and the envelope decays within about 9 ms. The ratio
 therefore sits only 0.02 to 0.03 above the floor, and what remains is the idle bias itself
-(19.1 uA in diam_gm and 20.3 uA in diam_oa at tt).
+(25.5 uA in diam_gm and 20.4 uA in diam_oa at tt).
 
 ## Logic
 
@@ -177,8 +192,9 @@ chain in transient at one corner, tt_1v80_27c unless CORNER= is given. It reads 
 in normal mode, asserts tm, waits 200 us, fits the gain at the five settings with a 0.8 Vpp
 tone, measures the THD at 3 dB and 1.6 Vpp, checks that atest follows the envelope node, and
 prints a sheet of each figure against its row's limit. Any failing figure makes the command
-exit non-zero. At tt_1v80_27c (the run that doc/datasheet.md shows) the sheet passes: idle
-46.51 uA, gain errors 0.019 to 0.052 dB, THD -77.17 dB and an atest slope of 0.959. The long
+exit non-zero. At tt_1v80_27c on commit eda4d9f (run folder build/tester, not kept) the sheet
+passes: idle 52.58 uA, gain errors 0.011 to 0.038 dB, THD -70.54 dB and an atest slope of 0.959.
+The long
 records that a tester cannot afford are in the datasheet: gain against frequency and THD
 against level from transistor runs, and the current on speech from the model.
 
@@ -188,7 +204,10 @@ doc/datasheet.md is built by `make datasheet` from the last sign-off's table
 (build/signoff/diam/spec/values.csv), curve runs at tt_1v80_27c
 (benches/datasheet/diam_datasheet.toml), the tester's sheet and the model fitted at
 tt_1v80_27c. Its curves are gain against frequency, input noise density, THD against output
-level, supply current on the speech envelope, and the drawn core.
+level, supply current on the speech envelope, and the drawn core. The committed datasheet has
+not been rebuilt since the ladder was halved: its table, curves and tester sheet are still
+those of the sign-off of 9999750 at the first impedance level, and only its picture of the
+drawn core is the new one.
 
 ## Layout
 
