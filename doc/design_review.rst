@@ -362,8 +362,9 @@ built by the next change, so their rows name the row or run that will cover them
        crossings, after three attempts at the first level that moved it by at most 0.25 uV.
      - blocks noise
      - The ladder's impedance level is halved, with M2, M3, their cascodes, the feeds and the
-       cancel sources doubled. 6.164 uVrms at ff_1v62_70c_rh on the extracted core, and the
-       breakdown in doc/noise.rst lands on the plan's estimate.
+       cancel sources doubled. 6.084 uVrms at ff_1v62_70c_rh on the extracted core (CI
+       run of c1ef24d) and 6.084 uVrms or less at the 16 crossings, and the breakdown in
+       doc/noise.rst lands on the plan's estimate.
      - noise at every corner, extracted; doc/crossings.rst
    * - G2
      - CI took 32.8 minutes against its 30-minute aim, set by the mismatch benches and the
@@ -377,8 +378,10 @@ built by the next change, so their rows name the row or run that will cover them
        -0.2956 dB at ff_1v62_70c_rh, stb_oa_cm 57.6 degrees.
      - erodes margin
      - Targets of -63 dB, ±0.27 dB and 50 degrees at the four corners and the 16 crossings. The
-       force switch is lvt and four times as wide (doc/failures.rst), which brought thd at
-       ss_1v62_0c to -73.9 dB.
+       force switch is lvt and four times as wide and the replica fraction is 7/15
+       (doc/failures.rst), and the output amplifier has more loop gain at 3 kHz. Worst figures
+       over the corners and crossings: thd -66.4 dB, gain_mc -0.2546 dB, stb_oa_cm 55.3
+       degrees, stb_fvf 58.2 degrees.
      - thd, gain_mc and the stb rows at every corner; doc/crossings.rst
    * - H1
      - A start-up path released by a level with hysteresis lets go within microseconds and
@@ -421,5 +424,7 @@ built by the next change, so their rows name the row or run that will cover them
      - crossing_thd stays open
      - The replica fraction was swept from 5/11 to 1/2 and met -63 dB at no fraction across
        ss_1v62_0c, its low-resistor crossing and ff_1v62_70c_rh. The limit was the force
-       switch's drop under the feeds, and the lvt switch fixed it at 5/11 (doc/failures.rst).
+       switch's drop under the feeds, and the lvt switch fixed it. With that switch the fraction
+       was swept again and moved to 7/15, which raised the worst thd over the corners and
+       crossings from -63.3 to -66.4 dB (doc/failures.rst).
      - thd at every corner; doc/crossings.rst

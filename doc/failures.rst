@@ -261,8 +261,9 @@ Noise at fast transistors, high resistors, 1.62 V and 70 C
 
 :Fix: the ladder's impedance level is halved (R1 = 9.95 kOhm and RF = 28.1 kOhm at 15 dB, a
   unit of 4 um by 2.4 um at the same counts), with M2, M3, their cascodes, the feeds and the
-  cancel sources doubled. The noise bench gives 6.164 uVrms at ff_1v62_70c_rh on the extracted
-  core (run folder scratch/x1, not kept), and doc/noise.rst has the new breakdown.
+  cancel sources doubled. The noise bench gave 6.164 uVrms at ff_1v62_70c_rh on the extracted
+  core (run folder scratch/x1, not kept), and 6.084 uVrms in the CI run of c1ef24d once the
+  output amplifier's input pair was widened. doc/noise.rst has the new breakdown.
 
 Phase margin of the FVF loop on the extracted core
 --------------------------------------------------
@@ -395,7 +396,21 @@ Distortion at the halved level from the force switch
   No fraction met -63 dB at all three, because both ends of the window were short at once.
 :Fix: the force switch is lvt and four times as wide (nfet 8/0.15, pfet 16/0.35 um). At the
   fraction of 5/11, thd went to -73.9 dB at ss_1v62_0c, -70.5 dB at the low-resistor crossing
-  and -69.0 dB at ff_1v62_70c_rh, so the fraction stays where it was.
+  and -69.0 dB at ff_1v62_70c_rh. With the new switch the fraction was swept again over the
+  points that were then the worst (schematic thd runs, dB):
+
+  ====== ============ ========= ============ ============ =========== ============
+  j/k    ss_1v62_0c   ss 1.62 V ff_1v62_70c  ff 1.62 V    ff_1v98_70c ss 1.98 V
+                      0 C low   _rh          70 C low                 70 C high
+  ====== ============ ========= ============ ============ =========== ============
+  5/11   -73.90       -70.53    -68.98       -63.28       -67.79      -67.24
+  7/15   -67.36       -75.42    -73.46       -69.79       -67.56      -67.05
+  8/17   -65.86       -75.50    -69.93       -72.28       -67.51      -67.00
+  9/19   -64.84       -74.79    -67.60       -73.75       -67.49      -66.95
+  ====== ============ ========= ============ ============ =========== ============
+
+  The fraction is 7/15, whose worst point is 4 dB better than that of 5/11. Over the four
+  corners and the 16 crossings on the extracted core the worst thd is then -66.4 dB.
 
 Output amplifier loop gain at the halved RF
 -------------------------------------------
