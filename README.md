@@ -33,12 +33,15 @@ pin for the production tester.
 
 The transconductor core (diam_gm_core) is drawn and simulated as its Magic extraction with
 capacitance; every other block is its schematic with estimated wire loads. Every figure below is
-from `.ci/run` on commit c1ef24d in a clean clone beside a copy of shared/, with an empty HOME
+from `.ci/run` on commit 2dcd697 in a clean clone beside a copy of shared/, with an empty HOME
 (reports under build/signoff there, not kept). Its circuits and benches are those of this
 commit. It exited 0, with diam SIGNOFF OPEN (low_state is the one row that fails, and it stands
-in signoff/pending) and diam_gm SIGNOFF PASS, and took 4464 s on 8 cores while `make crossings`
-ran on the same machine for the whole of it, so the time says little about CI's own length.
-Mismatch rows are the worst of 40 fixed-seed samples. A bold figure misses its limit and stands
+in signoff/pending) and diam_gm SIGNOFF PASS. It took 2033 s on this machine's 8 cores with
+nothing else running, 209 core-minutes of processor time: the diam rows 1402 s, its three
+planted faults 583 s, and the build, tests and diam_gm's sign-off the rest. On 2 cores it would
+take at least 104 minutes; that was not run. An earlier `.ci/run` on commit c1ef24d, with the
+same circuits and benches, printed the same values.csv figure for figure. Mismatch rows are the
+worst of 40 fixed-seed samples. A bold figure misses its limit and stands
 in signoff/pending.
 
 | row | figure | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | ff_1v62_70c_rh |
