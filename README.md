@@ -112,11 +112,13 @@ follower takes about 11 uA more in test mode only.
 
 Two block benches of benches/blocks/diam_blocks.toml, run by hand outside CI on the schematic,
 show what no row does. benches/blocks/sense_ron.sp sweeps a tap's sense switch over the FVF
-source's range: its on-resistance is at most 183 Ohm at ss_1v62_0c and 140 Ohm or less
-elsewhere, at the four corners and the 16 crossings (the aim is 250 Ohm, 2.5% of R1 at 15 dB).
-benches/blocks/oa_drive.sp loads diam_oa with an extra 20 kOhm a side at 0.4 V peak: each output
-gives 37.6 uA or more at every corner and crossing, with its loop gain at 3 kHz above its idle
-value at the peak.
+source's range: its on-resistance is at most 183 Ohm at ss_1v62_0c and at most 141 Ohm
+elsewhere, at the four corners and the 16 crossings (the aim is 250 Ohm, 2.5% of R1 at 15 dB;
+runs with the switches of commit 7253bf1, which are unchanged since). benches/blocks/oa_drive.sp
+loads diam_oa with an extra 20 kOhm a side at 0.4 V peak: on commit c402756 each output gave
+37.6 uA or more at every corner and crossing, with its loop gain at 3 kHz above its idle value
+at the peak. It was not run again after the output devices' junction areas were corrected in
+eda4d9f.
 
 ## Model
 
@@ -152,8 +154,8 @@ folders build/model/CORNER, not kept):
 | floor (idle over test mode) | 0.396 | 0.379 | 0.419 | 0.408 |
 | speech_ratio | 0.420 | 0.398 | 0.448 | 0.427 |
 
-The envelope's figures (decay, attack, dead zone) are those of the first impedance level to
-within 0.001, because M4 stays one 15/5 um device a side and so diam_env sees the replica
+The envelope's figures are those of the first impedance level within 0.01 ms of decay, 0.1 us
+of attack and 0.001 of full scale in the dead zone, because M4 stays one 15/5 um device a side and so diam_env sees the replica
 currents it saw before. The test-mode current leaves out the test mux's follower (11.2 uA at
 tt), as the tm_current row does. The model's idle current is the sum of its block runs and sits
 0.6 uA under the chain's at tt.
