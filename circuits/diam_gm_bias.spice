@@ -1,4 +1,4 @@
-* Diam transconductor bias: sources, sinks, feeds, cancel sources, vicm and its precharge buffer
+* Diam transconductor bias: sources, sinks, feeds, cancel sources and vicm
 
 * 0.5 uA unit source, 0.15 V across its degeneration
 * W/L of 4 at 64 um2, so that it runs near weak inversion and stays saturated with little
@@ -34,7 +34,7 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd
 .ends diam_gm_inv
 
 .subckt diam_gm_bias vdd vss inp inn x_p x_n y_p y_n f_p f_n sum_p sum_n ibst vbn
-+ sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 pre vicm
++ sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vicm vbp
 
 * control complements
 Xi0 sel0 selb0 vdd vss diam_gm_inv
@@ -42,7 +42,6 @@ Xi1 sel1 selb1 vdd vss diam_gm_inv
 Xi2 sel2 selb2 vdd vss diam_gm_inv
 Xi3 sel3 selb3 vdd vss diam_gm_inv
 Xi4 sel4 selb4 vdd vss diam_gm_inv
-Xipre pre preb vdd vss diam_gm_inv
 
 * PMOS reference, 1 uA from vbn into two units
 XNref vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -209,31 +208,6 @@ XCl lvl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XNv_d dio_v dio_v vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNv_o vicm dio_v vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCv vicm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* precharge buffer, on only while pre is high
-* Two stages: a PMOS pair, whose output stays below its tail, drives an NMOS common-source
-* device into a 1:10 PMOS mirror, so the output current runs from zero to about a milliamp and
-* the buffer can stop charging once the inputs reach vicm. The 100 nF coupling capacitors make
-* the output node the dominant pole.
-Xtail_b0 tail_bs vbp vdd vss diam_gm_src
-Xtail_b1 tail_bs vbp vdd vss diam_gm_src
-XPb_en tail_b preb tail_bs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPb_a dio_b vicm tail_b tail_b sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPb_b gate_b vbuf tail_b tail_b sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNb_d dio_b dio_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNb_o gate_b dio_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNb_off dio_b preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNb_goff gate_b preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* second stage: lvt, so that it is well on with gate_b at its lowest ceiling, a Vsg above
-* inputs still near vss; ten times its current goes into vbuf
-XNb_cs pd_b gate_b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPb_d pd_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPb_m vbuf pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 1 uA sink, so that the output can also come down
-XNb_snk snk_b vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNb_en vbuf pre snk_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNpre_p inp pre vbuf vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNpre_n inn pre vbuf vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire loads (estimate)
 Cw_vicm vicm vss 10f

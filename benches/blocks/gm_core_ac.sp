@@ -32,7 +32,7 @@ Ccouple_n src_n inn 100n
 Xcore vdd 0 inp inn x_p x_n y_p y_n y_p y_n f_p f_n sum_p sum_n rep_p rep_n vbn
 + sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 diam_gm_core
 Xbias vdd 0 inp inn x_p x_n y_p y_n f_p f_n sum_p sum_n ibst vbn
-+ sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 pre vicm diam_gm_bias
++ sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vicm vbp diam_gm_bias
 
 * one project unit, to scale R1
 Vunit unit 0 0.8
