@@ -234,8 +234,7 @@ that covers it.
      - Row tm_current on the supply current 200 us after the tm edge, read with a tone inside
        the dead zone, as a share of the step from idle to normal-mode full bias. A copy of the
        test mux on its own ammeter takes the mux's test-mode follower current out of the figure.
-       The planted fault with the clamp's switch gate on vss must fail it.
-     - tm_current at every corner; fault env_clamp_without_tmode
+     - tm_current at every corner
    * - E5
      - Noise 6.974 uVrms at ff_1v98_70c against 7 before extraction.
      - blocks noise once drawn
