@@ -13,6 +13,7 @@ optran 0 0 1 0 10u 0
 option keepopinfo
 let supply = @vsupply[dc]
 set worst = 1000
+set failed = 0
 foreach tm 0 1
   let level = $tm * supply
   alter vtmode dc = $&level
@@ -24,7 +25,14 @@ foreach tm 0 1
       alter @vsig[acmag] = 0
       alter @vsupply[acmag] = 1
     end
+    destroy all
     ac lin 1 217 217
+    strcmp analysis $curplot const
+    if $analysis = 0
+      echo "Error: psrr operating point at tm $tm source $source was not found"
+      set failed = 1
+      continue
+    end
 
     * operating point in the intended state
     let levels = vector(4)
@@ -35,6 +43,7 @@ foreach tm 0 1
     let off = vecmax(abs(levels - 0.45 * supply))
     if off > 0.1 * supply
       echo "Error: psrr operating point at tm $tm source $source is $&off V away from 0.45 vsup"
+      set failed = 1
     end
 
     if $source = 0
@@ -49,10 +58,13 @@ foreach tm 0 1
         set worst = "$&psrr"
       end
     end
-    destroy all
   end
 end
-let psrr = $worst
-echo "psrr_db = $&psrr"
+
+* no figure unless all four points were found in the intended state
+if $failed = 0
+  let psrr = $worst
+  echo "psrr_db = $&psrr"
+end
 .endc
 .end
