@@ -156,15 +156,20 @@ where a case was wrong, the reason is given.
      - The precharge buffer sinks only about 1 uA, so it cannot pull the inputs down if the
        source side holds them above vicm, for example at 0.9 V.
      - hides a slow start with a biased source
-     - Open. The fixture's sources are AC coupled and start at 0 V, so power_up does not see
-       it.
-     - pending list (precharge_pulldown)
+     - The buffer is now class AB: a folded two-stage amplifier whose output devices idle at a
+       current set by a translinear loop, sourcing and sinking milliamps. Inputs left at vdd
+       also drag vicm up through the bias resistors, so the buffer senses inp, not its own
+       output, and has an NMOS input pair for a high vicm. precharge_pulldown starts both
+       inputs at vdd and at vss; the worst input error at release is 0.69 mV (ff_1v98_70c,
+       extracted core).
+     - precharge_pulldown at every corner
    * - D3
      - The precharge buffer's stability is not shown: no loop bench covers it.
      - may ring at release
-     - Open. power_up shows the inputs within 5 mV of vicm at release at every corner, which
-       is a settled transient, not a margin.
-     - pending list (stb_precharge)
+     - stb_precharge opens the loop at the output stage with Tian probes, which both of its
+       loops cross (through the sensed input, and through the bias resistors and vicm). The
+       least phase margin is 97.2 degrees (tt_1v80_27c, extracted core).
+     - stb_precharge at every corner
    * - D4
      - A second DC solution is hidden by the benches' starting guess, so a chip that powers up
        into it would pass every bench but power_up.
@@ -394,9 +399,11 @@ built by the next change, so their rows name the row or run that will cover them
      - A precharge loop bench with one branch and the capacitors in place never sees the start
        of the charge, where each branch carries about 0.5 mA.
      - hides ringing
-     - Not built in this change: stb_precharge with both branches and M1's gates, at the end of
-       the charge and at its start with the 100 nF replaced by DC sources, is the next change.
-     - stb_precharge at every corner (pending)
+     - stb_precharge runs the real transconductor core and bias with both branches, once with
+       the capacitors in place and once with each 100 nF replaced by a source at vss (0.37 to
+       0.76 mA a branch) and at vdd (1.0 to 1.25 mA). Each state checks its operating point
+       before its margin is printed.
+     - stb_precharge at every corner
    * - H3
      - M4 doubled with M2 and M3 would double the replica difference into diam_env, start the
        boost 6 dB lower and double the mismatch loop gain.
