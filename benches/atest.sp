@@ -22,7 +22,9 @@ Vtone_amp tone_amp 0 pwl(0 0 0.3m 0 0.31m {vin_peak} 0.99m {vin_peak} 1m 0
 + 1.7m 0 1.71m {vin_peak} 2.7m {vin_peak} 2.71m 0)
 
 .control
-tran 1u 5.2m 0 1u
+* 5 us maximum step: at tt_1v80_27c (extracted core) normal_mv and slope read as with 1 us to
+* five digits, in 94 s against 241 s
+tran 1u 5.2m 0 5u
 
 * normal mode: idle, then the burst and the 0.1 ms after it, with env high
 meas tran idle_high max v(atest) from=0.1m to=0.3m

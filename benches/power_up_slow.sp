@@ -20,7 +20,9 @@ Vgain2 gain2 0 0
 Vtone_amp tone_amp 0 0
 
 .control
-tran 1u 7.5m 0 1u
+* 5 us maximum step: at tt_1v80_27c (extracted core) the settling figures read as with 1 us,
+* in 81 s against 150 s
+tran 1u 7.5m 0 5u
 wrdata power_up_slow.txt v(outp) v(outn) v(inp) v(inn) v(xcore.xgm.vicm) v(xcore.xgm.x_p) v(xcore.xgm.x_n) v(xcore.xgm.y_p) v(xcore.xgm.y_n) v(vdd)
 echo "origin = 5e-3" > power_up_slow_windows.txt
 .endc
