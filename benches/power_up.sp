@@ -17,7 +17,9 @@ Vgain2 gain2 0 0
 Vtone_amp tone_amp 0 0
 
 .control
-tran 1u 2.5m 0 1u
+* 5 us maximum step: at tt_1v80_27c (extracted core) every figure read as with 1 us, in 44 s
+* against 81 s
+tran 1u 2.5m 0 5u
 wrdata power_up.txt v(outp) v(outn) v(inp) v(inn) v(xcore.xgm.vicm) v(xcore.xgm.x_p) v(xcore.xgm.x_n) v(xcore.xgm.y_p) v(xcore.xgm.y_n) v(vdd)
 let idd = -i(vsupply)
 meas tran idle_a avg idd from=2.4m to=2.5m
