@@ -146,7 +146,9 @@ Cwvcm vcm vss 5f
 .subckt diam_oa_fb outp outn sum_p sum_n vss
 * lead capacitors across RF
 * They cancel the pole that RF makes with the summing-node capacitance (about 1.3 pF with the
-* transconductor), which otherwise sits near the loop's unity-gain frequency.
+* transconductor). The Miller capacitors set the crossover, so they add about 5 degrees: without
+* them stb_oa's differential margin read 65.9 to 74.9 degrees at the four corners against 70.6
+* to 79.7 (extracted core).
 xcfp outp sum_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcfn outn sum_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 

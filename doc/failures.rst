@@ -117,6 +117,78 @@ Precharge buffer could not stop
   inputs, and so the first stage's ceiling, are still near vss. The inputs are now within
   5 mV of vicm at release at every corner.
 
+Class-AB precharge buffer offset from an open fold
+--------------------------------------------------
+
+:Seen: the first class-AB buffer (a folded first stage with a Monticelli output) left the
+  inputs 6.4 mV from vicm at the end of the charge.
+:Cause: only the diode side of the fold had a cascode, so the two fold sinks sat at 0.18 and
+  0.59 V and their currents differed.
+:Fix: both sides are cascoded from the sink gate. The systematic offset is 0.08 to 0.37 mV at
+  the four corners (standalone deck with an ideal vicm, schematic, not kept).
+
+Class-AB control squeezed at ss, 1.62 V, 0 C
+--------------------------------------------
+
+:Seen: with a regular-threshold PMOS output device the buffer's idle current fell to 9 uA at
+  ss_1v62_0c.
+:Cause: the output devices' Vsg and Vgs nearly filled the supply and left about 30 mV for the
+  class-AB control between the output gates.
+:Fix: the PMOS output device is lvt.
+
+Precharge release kicked vicm
+-----------------------------
+
+:Seen: startup read 1020 us at tt_1v80_27c, and in another cut the inputs stepped by 33 mV at
+  the end of reset while vicm dipped by 20 mV.
+:Cause: the buffer's output pulled to vdd when off kicked vicm by 30 mV through the input
+  pair's gates; with a fast edge the 80 um of switch gate on each input injected charge into a
+  node that is 1 kOhm and a few pF at that speed, and a pull-down on the reference node shorted
+  vicm through the still-closed reference switch.
+:Fix: the output floats when off and each input has two switches in series with the node
+  between pulled to vdd, so nothing leaks into the inputs. The switch gate falls over about
+  100 ns, the amplifier shuts down after it, and the reference node is not pulled.
+
+Inputs at vdd drag vicm out of the buffer's range
+-------------------------------------------------
+
+:Seen: started with both inputs at vdd, the inputs ended 157 to 169 mV from vicm.
+:Cause: the inputs pull vicm to about 1.64 V through the 500 kOhm bias resistors against the
+  replica amplifier's 0.5 uA, above the PMOS pair's input range, and NMOS switches could not
+  pass the high levels.
+:Fix: the buffer senses inp through a transmission gate rather than its own output, takes vicm
+  through another, and has an NMOS pair for a high common mode. The NMOS pair is fed only when
+  the tail rises that far, through a long and narrow switch, because fed all the time it added
+  2 to 4 mV of offset through the mirror. The mirror is lvt, because a regular-threshold one
+  pulled its diode to 0.66 V with the NMOS pair on.
+
+Precharge loop broken at the wrong point
+----------------------------------------
+
+:Seen: stb_precharge broken at the pair's input read a loop gain of 5 dB at -180 degrees.
+:Cause: a second loop runs from the inputs through the bias resistors and vicm back to the
+  pair, and it stayed closed around that probe.
+:Fix: the loop is broken at the output stage, which both loops cross, and shows one clean
+  crossing.
+
+Figure printed over failed operating points
+-------------------------------------------
+
+:Seen: in a trial of fixed source steps, gain.sp printed err_db = 0 after all ten of its
+  analyses had failed. psrr.sp and offset.sp had the same pattern.
+:Cause: the decks started their worst value at zero and kept it when an analysis left no
+  vectors, so the row rested on signoff voiding a run that printed an error.
+:Fix: each analysis is checked, and the deck prints no figure unless every point was found in
+  the intended state.
+
+Lead capacitors across RF worth a few degrees
+---------------------------------------------
+
+:Seen: on a copy without the lead capacitors across RF, stb_oa still passed at every corner,
+  with pm_dm 65.9 to 74.9 degrees against 70.6 to 79.7.
+:Cause: the Miller compensation sets the crossover, and the lead capacitors add about 5 degrees.
+:Fix: none needed. Leaving them out is no planted fault, because stb_oa would not catch it.
+
 Harmonic distortion from the top sources
 ----------------------------------------
 
