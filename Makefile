@@ -3,7 +3,7 @@
 CORNER ?= tt_1v80_27c
 SHELL := /bin/bash
 CONFIG := signoff/diam.toml
-BENCHES := chain thd tm_settle decay power_up power_up_slow low_state atest gain offset psrr noise stb_oa stb_cmfb stb_fvf
+BENCHES := chain thd tm_settle decay power_up power_up_slow low_state overload atest gain offset psrr noise stb_oa stb_cmfb stb_fvf
 MC_BENCHES := gain offset psrr
 MC_CORNER := ss_1v62_0c
 PYTHON ?= python3

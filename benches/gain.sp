@@ -18,6 +18,7 @@ option keepopinfo
 let supply = @vsupply[dc]
 set err_idle = 0
 set err_full = 0
+set det_margin = 1e3
 foreach tm 0 1
   let level = $tm * supply
   alter vtmode dc = $&level
@@ -40,6 +41,15 @@ foreach tm 0 1
     let off = vecmax(abs(levels - 0.45 * supply))
     if off > 0.1 * supply
       echo "Error: gain operating point at tm $tm code $code is $&off V away from 0.45 vsup"
+    end
+
+    * start-up detector: vicm above its reference
+    * A probe that is not found leaves the first value, which fails the row.
+    let margin = -1e6
+    let margin = 1000 * (op1.xcore.xgm.vicm - op1.xcore.xgm.xstart.ref)
+    let least = $det_margin
+    if margin < least
+      set det_margin = "$&margin"
     end
 
     let ratio = (v(outp) - v(outn)) / (v(inp) - v(inn))
@@ -71,5 +81,6 @@ end
 echo "err_idle_db = $&idle"
 echo "err_full_db = $&full"
 echo "err_db = $&both"
+echo "det_margin_mv = $det_margin"
 .endc
 .end

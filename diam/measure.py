@@ -221,10 +221,10 @@ def x_window_margins(vdd, x_nodes, y_nodes):
     return margins
 
 
-def start_up(path, origin=0.0, figure="settle_us", replica=False):
-    """Start-up time from `origin`: outputs steady at the operating point, inputs at vicm, X
-    inside its window, and with `replica` the vicm replica's loop in regulation (its two inputs
-    within 10 mV, read from two more columns).
+def start_up(path, origin=0.0, figure="settle_us", replica=False, input_window=20e-3):
+    """Start-up time from `origin`: outputs steady at the operating point, inputs within
+    `input_window` of vicm, X inside its window, and with `replica` the vicm replica's loop in
+    regulation (its two inputs within 10 mV, read from two more columns).
 
     An output that ends more than 50 mV from 0.45*vdd has latched or stalled, so the chain has
     not started within the run, and the figure printed is the rest of the run.
@@ -244,8 +244,8 @@ def start_up(path, origin=0.0, figure="settle_us", replica=False):
     conditions = [
         np.abs(outp - final_p) <= 20e-3,
         np.abs(outn - final_n) <= 20e-3,
-        np.abs(inp - vicm) <= 20e-3,
-        np.abs(inn - vicm) <= 20e-3,
+        np.abs(inp - vicm) <= input_window,
+        np.abs(inn - vicm) <= input_window,
     ] + [margin >= 0 for margin in margins]
     if replica:
         sense, level = columns[10:12]
@@ -276,8 +276,8 @@ def power_up_slow(directory):
 
 def low_state(directory):
     """Recovery from a start with the summing nodes, vicm and the outputs at vss: the start-up
-    conditions, and the vicm replica back in regulation."""
-    start_up(directory / "low_state.txt", figure="recover_us", replica=True)
+    conditions with both inputs within 5 mV of vicm, and the vicm replica back in regulation."""
+    start_up(directory / "low_state.txt", figure="recover_us", replica=True, input_window=5e-3)
 
 
 def average(time, signal, start, stop):

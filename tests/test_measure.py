@@ -267,16 +267,21 @@ def test_power_up_slow_origin_past_the_record_fails(tmp_path, monkeypatch):
 
 # recovery from the low state
 
-def low_state_record(tmp_path, final_out, tau=0.1e-3, replica_error=0.0):
+def low_state_record(tmp_path, final_out, tau=0.1e-3, replica_error=0.0, input_offsets=(0, 0),
+                     input_tau=None, name="low_state.txt"):
+    """Inputs sit at vicm plus an offset a side, which decays with input_tau (or stays)."""
     time = np.linspace(0, 2.5e-3, 2501)
     rise = 1 - np.exp(-time / tau)
     vdd = np.full_like(time, 1.8)
     vicm = 0.5 * rise
     level = np.full_like(time, 0.8)
-    columns = [final_out * rise, final_out * rise, vicm.copy(), vicm.copy(), vicm,
+    decay = np.ones_like(time) if input_tau is None else np.exp(-time / input_tau)
+    inp = vicm + input_offsets[0] * decay
+    inn = vicm + input_offsets[1] * decay
+    columns = [final_out * rise, final_out * rise, inp, inn, vicm,
                np.full_like(time, 1.0), np.full_like(time, 1.0), np.full_like(time, 0.40),
                np.full_like(time, 0.40), vdd, level + replica_error * (1 - rise), level]
-    write_pairs(tmp_path / "low_state.txt", time, *columns)
+    write_pairs(tmp_path / name, time, *columns)
 
 
 def test_low_state_recovers(tmp_path, monkeypatch, capsys):
@@ -410,3 +415,29 @@ def test_tm_settle_post_without_a_window_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure", "tm_settle"]) == 1
     assert "no value for 'span'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("offsets", [(0.1, -0.05), (-0.05, 0.1)])
+def test_low_state_waits_for_inputs_within_5mv(tmp_path, monkeypatch, capsys, offsets):
+    # the input 100 mV off enters 5 mV at 0.2 ms * ln(20), after the outputs and the other input
+    low_state_record(tmp_path, 0.81, input_offsets=offsets, input_tau=0.2e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "low_state"]) == 0
+    recovered = float(capsys.readouterr().out.split("recover_us = ")[1])
+    assert recovered == pytest.approx(1e3 * 0.2 * math.log(0.1 / 0.005), abs=2)
+
+
+@pytest.mark.parametrize("offsets", [(0.01, 0.0), (0.0, -0.01)])
+def test_input_10mv_off_fails_low_state_only(tmp_path, monkeypatch, capsys, offsets):
+    low_state_record(tmp_path, 0.81, input_offsets=offsets)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "low_state"]) == 0
+    assert "recover_us = 2500.0" in capsys.readouterr().out
+
+    # the same record passes power_up's 20 mV (its first ten columns)
+    rows = (tmp_path / "low_state.txt").read_text().splitlines()
+    (tmp_path / "power_up.txt").write_text(
+        "\n".join(" ".join(row.split()[:20]) for row in rows) + "\n")
+    assert measure.main(["measure", "power_up"]) == 0
+    settle = float(capsys.readouterr().out.split("settle_us = ")[1])
+    assert settle == pytest.approx(1e3 * 0.1 * math.log(0.81 / 0.02), abs=2)
