@@ -18,7 +18,9 @@ Vtone_amp tone_amp 0 pwl(0 0 0.1m 0 0.2m {peak_low} 2.2m {peak_low} 2.3m 0 2.4m 
 
 .control
 tran 1u 4.5m 0 1u
-meas tran path_peak max v(xcore.xgm.xstart.hold)
+
+* the path's one-shot is its timer node t, which holds pren on above about 0.3 vdd
+meas tran path_peak max v(xcore.xgm.xstart.t)
 meas tran det_peak max v(xcore.xgm.xstart.det)
 meas tran vicm_least min v(xcore.xgm.vicm) from=0.1m
 let vout = v(outp) - v(outn)

@@ -21,24 +21,24 @@ Xstart vdd 0 vicm vbp vbn pre pren diam_start
 tran 1u 7m 0 1u
 let half = 0.5 * @vdd[dc]
 
-* first one-shot, then the gap at each of the next two ends
-meas tran on1 when v(pren)=half rise=1
-meas tran off1 when v(pren)=half fall=1
-meas tran on2 when v(pren)=half rise=2
-meas tran off2 when v(pren)=half fall=2
-meas tran on3 when v(pren)=half rise=3
-let oneshot_ms = 1e3 * (off1 - on1)
-let second_ms = 1e3 * (off2 - on2)
-let gap_us = 1e6 * max(on2 - off1, on3 - off2)
-echo "oneshot_ms = $&oneshot_ms"
-echo "second_ms = $&second_ms"
-echo "refire_gap_us = $&gap_us"
+* restarts of the timer while vicm is low; the hold runs on across each of them
+meas tran fire1 when v(xstart.t)=half rise=1
+meas tran fire2 when v(xstart.t)=half rise=2
+meas tran fire3 when v(xstart.t)=half rise=3
+meas tran pren_on when v(pren)=half rise=1
+meas tran pren_off when v(pren)=half fall=1
+let restart_ms = 1e3 * (fire2 - fire1)
+let next_ms = 1e3 * (fire3 - fire2)
+let held_ms = 1e3 * (pren_off - pren_on)
+echo "restart_ms = $&restart_ms"
+echo "next_restart_ms = $&next_ms"
+echo "held_ms = $&held_ms"
 
-* once vicm is back, the last one-shot ends and nothing fires again
-meas tran last_off when v(pren)=half fall=4
+* once vicm is back, the hold ends one one-shot after the last restart
+meas tran fire_last when v(xstart.t)=half rise=last
 meas tran pren_end find v(pren) at=7m
-let last_ms = 1e3 * last_off
-echo "last_end_ms = $&last_ms"
+let oneshot_ms = 1e3 * (pren_off - fire_last)
+echo "oneshot_ms = $&oneshot_ms"
 echo "pren_end_v = $&pren_end"
 .endc
 .end
