@@ -28,7 +28,9 @@ Ccouple_n src_n inn 100n
 Xcore vdd 0 inp inn x_p x_n y_p y_n yg_p yg_n f_p f_n sum_p sum_n rep_p rep_n vbn
 + sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 diam_gm_core
 Xbias vdd 0 inp inn x_p x_n y_p y_n f_p f_n sum_p sum_n ibst vbn
-+ sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 pre vicm diam_gm_bias
++ sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vicm vbp diam_gm_bias
+* precharge buffer, off, for its load on the inputs
+Xpre vdd 0 inp inn vicm pre vbp vbn diam_pre
 
 * wires between core and bias, as in diam_gm
 Cw_x_p x_p 0 20f
