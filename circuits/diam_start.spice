@@ -97,8 +97,8 @@ XPr t g vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=1 ad=2.9 as=2.9 pd=20.58 
 * not from the Schmitt trigger's output. At a low supply that output is not a clean level, and
 * the .op of the chain, which steps the supply up from zero, stalled with pren half on. From t,
 * which sits at vss, pren is as firm as pre.
-XNtb tb t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPtb tb t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNtb tb t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPtb tb t vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xipre pre preb vdd vss diam_start_inv
 Xor preb tb pren vdd vss diam_start_nand
 .ends diam_start
