@@ -19,6 +19,7 @@ let supply = @vsupply[dc]
 set err_idle = 0
 set err_full = 0
 set det_margin = 1e3
+set failed = 0
 foreach tm 0 1
   let level = $tm * supply
   alter vtmode dc = $&level
@@ -30,7 +31,14 @@ foreach tm 0 1
         alter vsel{$bit} dc = 0
       end
     end
+    destroy all
     ac lin 1 1k 1k
+    strcmp analysis $curplot const
+    if $analysis = 0
+      echo "Error: gain operating point at tm $tm code $code was not found"
+      set failed = 1
+      continue
+    end
 
     * operating point in the intended state
     let levels = vector(4)
@@ -41,6 +49,7 @@ foreach tm 0 1
     let off = vecmax(abs(levels - 0.45 * supply))
     if off > 0.1 * supply
       echo "Error: gain operating point at tm $tm code $code is $&off V away from 0.45 vsup"
+      set failed = 1
     end
 
     * start-up detector: vicm above its reference
@@ -69,8 +78,12 @@ foreach tm 0 1
         set err_full = "$&err"
       end
     end
-    destroy all
   end
+end
+
+* no figure unless all ten points were found in the intended state
+if $failed = 1
+  quit
 end
 let idle = $err_idle
 let full = $err_full
