@@ -349,8 +349,8 @@ Review of the four-corner design and of the halved impedance level
 The landed four-corner design was read with its reports, and its noise miss led the plan to
 halve the ladder's impedance level (R1 = 9.95 kOhm and RF = 28.1 kOhm at 15 dB). One fresh
 reviewer read the specification, the changed plan and the landed circuits by hand and ran no
-simulation. The findings carry the plan's numbers. H1, H2 and H4 (and the CI time in G2) are
-built by the next change, so their rows name the row or run that will cover them.
+simulation. The findings carry the plan's numbers. H1, H2 and H4 (and the CI time in G2) were
+built by the change after the halved level, and their rows give what it measured.
 
 .. list-table::
    :header-rows: 1
@@ -374,8 +374,9 @@ built by the next change, so their rows name the row or run that will cover them
      - CI took 32.8 minutes against its 30-minute aim, set by the mismatch benches and the
        decay runs, and the change adds devices.
      - misses the CI aim
-     - Not built in this change. The CI time of this change is printed by .ci/run and given in
-       the README. The next change builds H4's levers.
+     - H4's levers, and a 5 us maximum step in atest, power_up and power_up_slow, whose
+       figures read as with 1 us at tt_1v80_27c (tm_settle and chain gained nothing from it).
+       .ci/run prints the time of each phase, and the README gives the last run's.
      - .ci/run prints its time
    * - G3
      - Thin margins at met rows: thd -62.0 dB at ss_1v62_0c, the worst mismatch gain
@@ -391,9 +392,13 @@ built by the next change, so their rows name the row or run that will cover them
      - A start-up path released by a level with hysteresis lets go within microseconds and
        chatters until the inputs sit about 0.22 V below vicm.
      - low_state passes with the inputs far off
-     - Not built in this change: a vicm-low detector firing a one-shot of at least 0.75 ms, and
-       low_state requiring both inputs within 5 mV of vicm, are the next change.
-     - low_state at every corner (pending)
+     - A vicm-low detector restarts, through a capacitor, a timer that holds the precharge for
+       1.15 to 1.20 ms (start_refire block bench) and restarts it while vicm stays low. The path
+       is idle at any DC point, and its detector sits 168 mV or more above its threshold at the
+       operating point (startup_margin). low_state requires both inputs within 5 mV of vicm and
+       reads 2.3 to 1265.5 us at the four corners. The path's timer stays under 0.1 mV during a
+       tone at twice full scale at 3 and 15 dB (startup_overload).
+     - low_state, startup_margin and startup_overload at every corner
    * - H2
      - A precharge loop bench with one branch and the capacitors in place never sees the start
        of the charge, where each branch carries about 0.5 mA.
@@ -415,8 +420,14 @@ built by the next change, so their rows name the row or run that will cover them
      - The two circuit faults rerun long transients at every corner, and the mismatch benches
        solve many operating points a sample, so CI grows with the added devices.
      - misses the CI aim
-     - Not built in this change: faults on sample-free short benches, a mismatch sample that
-       reuses its first operating point, and nf devices in diam_gm_bias are the next change.
+     - The circuit faults are on short benches: the M1 drain sinks with a tenth of their
+       degeneration fail noise (and move the model's transconductor noise term from 5.04 to
+       7.03 uVrms at tt), and the common-mode OTA without its dominant-pole capacitor fails
+       stb_cmfb. decay ends within 1 ms of its 37% crossing with a 5 us step (8.8373 against
+       8.8390 ms at tt). No way was found in ngspice 45 for a mismatch sample to reuse its
+       operating point: every op starts from scratch, stepping clears the solution, and
+       nodesets are read with the netlist only. The nf lever was not tried, because reading the
+       deck is about 2 s of a 20 s gain sample.
      - .ci/run prints its time
    * - H5
      - Doubled lead capacitors across RF would not match the summing node, whose capacitance

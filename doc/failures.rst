@@ -428,7 +428,61 @@ Start-up path for vicm
   small-signal rows would be measured at a wrong point or not at all. A path that has no effect
   at DC (switches that tie the inputs to vicm, charge current from a boost output of the replica
   amplifier while it saturates, and an RC hold of at least 0.7 ms) is the next thing to try.
-:Fix: none yet. The circuit is as before, and low_state stays in signoff/pending with 2500 us.
+:Fix: the path that the analysis points to, built as circuits/diam_start.spice. A comparator
+  senses vicm against vdd/8, and through a capacitor it restarts a timer that holds the
+  precharge for 1.15 to 1.20 ms, and restarts it again while vicm stays low. At every DC point
+  the timer node sits at vss and the path is idle. With the class-AB buffer of
+  circuits/diam_pre.spice, low_state reads 2.3 to 1265.5 us at the four corners (extracted core,
+  schematic runs in scratch before the final CI run), with both inputs within 5 mV of vicm.
+  The notes below are the failures met on the way.
+
+Start-up timer cut short
+------------------------
+
+:Seen: in the block bench at tt the one-shots lasted 0.63 and 0.28 ms, with the timer charged
+  only to 1.47 and 0.92 V.
+:Cause: the 2/0.5 um reset PMOS was too weak for the timer capacitor, and on a restart the
+  RC-delayed expired input sat at the NAND's threshold, so the reset pulse ended as soon as the
+  timer crossed the Schmitt trigger's upper threshold.
+:Fix: a 10/0.25 um reset PMOS, and an expired signal that rises at once but falls slowly
+  through a 0.5/20 um pull-down into 0.8 pF. The two one-shots then matched (1.3233 and
+  1.3214 ms).
+
+Devices longer than the model bins
+----------------------------------
+
+:Seen: NaN in the .op at ss_1v62_0c, and no valid model for channel lengths of 80 and 100 um.
+:Cause: the kit's models stop at 20 um, and at ss both nfet and pfet at w = 0.42 um, l = 20 um
+  have a negative Pclm. The runs skip the model check, so this shows as NaN, not as an error.
+:Fix: 0.5/20 um nfets, a 0.42/10 um pfet pull-up, and every size in the block checked at the
+  four corners.
+
+Detector that did not trip at ff
+--------------------------------
+
+:Seen: at ff_1v98_70c the detector stayed low with vicm at vss.
+:Cause: with an lvt pair the tail sat only 0.55 V above vss, too little to turn on the second
+  stage against its 0.5 uA load.
+:Fix: a regular-threshold pair with diode loads, and the comparison made in current against a
+  second unit.
+
+Start-up path half on at a low supply
+-------------------------------------
+
+:Seen: the .op of gain lost one to seven of its ten points, first at tt and later in most
+  mismatch samples at ss_1v62_0c. Source stepping stalled near vdd = 0.4 to 0.55 V with pren
+  half on. After the class-AB buffer was merged, the nominal run at ss_1v62_0c lost two points
+  and 26 of 40 mismatch samples failed, with pren at 0.37 V and vdd at 0.52 V.
+:Cause: a six-transistor Schmitt trigger with PMOS feedback latches at a low supply with its
+  input at vss, and at such supplies neither its output nor the skewed inverter that read the
+  timer (a 4/0.15 um NMOS against a 0.42/2 um regular PMOS) gives a clean level. A half-on pren
+  half enables the buffer and closes the loop through the inputs, vicm and the replica.
+:Fix: the Schmitt trigger has its feedback on the NMOS side only and only restarts the timer;
+  pren is read from the timer node, which sits at vss at any DC point, through an inverter with
+  an lvt pull-up and a 0.5 um long pull-down. At 0.517 V it gives 0.51700 V where the old one
+  gave 0.506 V alone and 0.36 V in the chain, and its threshold at 1.62 V is 0.62 V. gain at
+  ss_1v62_0c then converged at all ten points in all 40 mismatch samples (worst -0.1290 dB).
+
 
 Sense switch held off by body effect
 ------------------------------------
