@@ -3,7 +3,7 @@
 CORNER ?= tt_1v80_27c
 SHELL := /bin/bash
 CONFIG := signoff/diam.toml
-BENCHES := chain thd tm_settle decay power_up power_up_slow precharge_pulldown stb_precharge low_state overload atest gain offset psrr noise stb_oa stb_cmfb stb_fvf
+BENCHES := chain thd tm_settle decay power_up power_up_slow low_state atest gain offset psrr noise stb_oa stb_cmfb stb_fvf
 MC_BENCHES := gain offset psrr
 MC_CORNER := ss_1v62_0c
 PYTHON ?= python3
@@ -29,7 +29,7 @@ DATASHEET_CORNER := tt_1v80_27c
 VALUES := build/signoff/diam/spec/values.csv
 MODEL_CORNERS := tt_1v80_27c ss_1v62_0c ff_1v98_70c ff_1v62_70c_rh
 
-.PHONY: all logic gds layout test logic-test flow sim mc crossings noise-split signoff model tester datasheet clean
+.PHONY: all logic gds layout test logic-test flow sim mc crossings precharge-pulldown noise-split signoff model tester datasheet clean
 
 all: logic gds
 
@@ -94,6 +94,12 @@ crossings: logic gds
 	done
 	$(PYTHON) crossings/table.py build/crossings/short build/crossings/mismatch \
 		build/crossings/psrr.* > doc/crossings.rst
+
+# the precharge pull-down from both rails at the four corners; too long for CI on the landed
+# buffer; the README records its last results, misses included
+precharge-pulldown: logic gds
+	-signoff sim benches/blocks/diam_blocks.toml precharge_pulldown --corner $(call commas,$(MODEL_CORNERS)) \
+		--samples 0 -j 4 --out build/precharge_pulldown | tee build/precharge_pulldown.txt
 
 # noise by device group and idle current by block at one corner, schematic core
 noise-split: logic gds

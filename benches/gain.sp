@@ -18,7 +18,6 @@ option keepopinfo
 let supply = @vsupply[dc]
 set err_idle = 0
 set err_full = 0
-set det_margin = 1e3
 set failed = 0
 foreach tm 0 1
   let level = $tm * supply
@@ -52,14 +51,6 @@ foreach tm 0 1
       set failed = 1
     end
 
-    * start-up detector: vicm above its reference
-    * A probe that is not found leaves the first value, which fails the row.
-    let margin = -1e6
-    let margin = 1000 * (op1.xcore.xgm.vicm - op1.xcore.xgm.xstart.ref)
-    let least = $det_margin
-    if margin < least
-      set det_margin = "$&margin"
-    end
 
     let ratio = (v(outp) - v(outn)) / (v(inp) - v(inn))
     let gain = db(ratio)
@@ -94,6 +85,5 @@ end
 echo "err_idle_db = $&idle"
 echo "err_full_db = $&full"
 echo "err_db = $&both"
-echo "det_margin_mv = $det_margin"
 .endc
 .end

@@ -17,8 +17,8 @@ Vgain2 gain2 0 0
 Vtone_amp tone_amp 0 0
 
 .control
-* 5 us maximum step: at tt_1v80_27c (extracted core) every figure read as with 1 us, in 44 s
-* against 81 s
+* 5 us maximum step: at tt_1v80_27c (extracted core) settle_us read 172.6 us against 169.9 us
+* with 1 us, and the other figures as with 1 us; the run takes about half the time
 tran 1u 2.5m 0 5u
 wrdata power_up.txt v(outp) v(outn) v(inp) v(inn) v(xcore.xgm.vicm) v(xcore.xgm.x_p) v(xcore.xgm.x_n) v(xcore.xgm.y_p) v(xcore.xgm.y_n) v(vdd)
 let idd = -i(vsupply)

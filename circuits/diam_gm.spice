@@ -5,10 +5,8 @@ Xfvf vdd vss inp inn x_p x_n y_p y_n y_p y_n f_p f_n sum_p sum_n rep_p rep_n vbn
 + sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 diam_gm_core
 Xbias vdd vss inp inn x_p x_n y_p y_n f_p f_n sum_p sum_n ibst vbn
 + sel0 sel1 sel2 sel3 sel4 selb0 selb1 selb2 selb3 selb4 vicm vbp diam_gm_bias
-* start-up path: pren is pre or its one-shot
-Xstart vdd vss vicm vbp vbn pre pren diam_start
-* precharge buffer, on while pren is high
-Xpre vdd vss inp inn vicm pren vbp vbn diam_pre
+* precharge buffer, on while pre is high
+Xpre vdd vss inp inn vicm pre vbp vbn diam_pre
 
 * wires between core and bias (estimate)
 Cw_x_p x_p vss 20f

@@ -156,20 +156,19 @@ where a case was wrong, the reason is given.
      - The precharge buffer sinks only about 1 uA, so it cannot pull the inputs down if the
        source side holds them above vicm, for example at 0.9 V.
      - hides a slow start with a biased source
-     - The buffer is now class AB: a folded two-stage amplifier whose output devices idle at a
-       current set by a translinear loop, sourcing and sinking milliamps. Inputs left at vdd
-       also drag vicm up through the bias resistors, so the buffer senses inp, not its own
-       output, and has an NMOS input pair for a high vicm. precharge_pulldown starts both
-       inputs at vdd and at vss; the worst input error at release is 0.69 mV (ff_1v98_70c,
-       extracted core).
-     - precharge_pulldown at every corner
+     - A class-AB buffer (a folded two-stage amplifier with a translinear output, sensing inp
+       and with an NMOS pair for a high vicm) met precharge_pulldown at every corner (0.69 mV
+       at worst, extracted core), but it cost the .op of gain in mismatch samples
+       (doc/failures.rst) and was taken out. The row runs on the landed buffer and stands in
+       signoff/pending.
+     - precharge_pulldown at every corner (pending)
    * - D3
      - The precharge buffer's stability is not shown: no loop bench covers it.
      - may ring at release
-     - stb_precharge opens the loop at the output stage with Tian probes, which both of its
-       loops cross (through the sensed input, and through the bias resistors and vicm). The
-       least phase margin is 97.2 degrees (tt_1v80_27c, extracted core).
-     - stb_precharge at every corner
+     - A loop bench for the class-AB buffer opened the loop at the output stage with Tian
+       probes, which both of its loops cross, and read 97.2 degrees or more. It left with that
+       buffer, so the row stands in signoff/pending.
+     - stb_precharge (pending)
    * - D4
      - A second DC solution is hidden by the benches' starting guess, so a chip that powers up
        into it would pass every bench but power_up.
@@ -392,22 +391,21 @@ built by the change after the halved level, and their rows give what it measured
      - A start-up path released by a level with hysteresis lets go within microseconds and
        chatters until the inputs sit about 0.22 V below vicm.
      - low_state passes with the inputs far off
-     - A vicm-low detector restarts, through a capacitor, a timer that holds the precharge for
-       1.15 to 1.20 ms (start_refire block bench) and restarts it while vicm stays low. The path
-       is idle at any DC point, and its detector sits 168 mV or more above its threshold at the
-       operating point (startup_margin). low_state requires both inputs within 5 mV of vicm and
-       reads 2.3 to 1265.5 us at the four corners. The path's timer stays under 0.1 mV during a
-       tone at twice full scale at 3 and 15 dB (startup_overload).
-     - low_state, startup_margin and startup_overload at every corner
+     - low_state now requires both inputs within 5 mV of vicm. A path with a vicm-low detector
+       restarting, through a capacitor, a 1.15 to 1.20 ms timer met low_state at every corner
+       (2.3 to 1265.5 us) with 168 mV of detector margin and a quiet overload, but together
+       with the class-AB buffer it cost the .op of the mismatch benches (doc/failures.rst) and
+       was taken out.
+     - low_state at every corner (pending)
    * - H2
      - A precharge loop bench with one branch and the capacitors in place never sees the start
        of the charge, where each branch carries about 0.5 mA.
      - hides ringing
-     - stb_precharge runs the real transconductor core and bias with both branches, once with
-       the capacitors in place and once with each 100 nF replaced by a source at vss (0.37 to
-       0.76 mA a branch) and at vdd (1.0 to 1.25 mA). Each state checks its operating point
-       before its margin is printed.
-     - stb_precharge at every corner
+     - The class-AB buffer's bench ran the real transconductor core and bias with both
+       branches, once with the capacitors in place and once with each 100 nF replaced by a
+       source at vss (0.37 to 0.76 mA a branch) and at vdd (1.0 to 1.25 mA). It left with that
+       buffer (D2).
+     - stb_precharge (pending)
    * - H3
      - M4 doubled with M2 and M3 would double the replica difference into diam_env, start the
        boost 6 dB lower and double the mismatch loop gain.

@@ -181,6 +181,28 @@ Figure printed over failed operating points
 :Fix: each analysis is checked, and the deck prints no figure unless every point was found in
   the intended state.
 
+Mismatch operating points lost with the new start-up parts
+----------------------------------------------------------
+
+:Seen: in the CI run with the class-AB precharge buffer and the start-up path, the .op of gain,
+  psrr and offset failed in 30, 29 and 21 of their 160 mismatch samples, at tt_1v80_27c,
+  ff_1v98_70c and ff_1v62_70c_rh (ss_1v62_0c had passed 40 of 40 just before). The same failing
+  sample converged with either block taken out. With the buffer alone, after its switch gate
+  had a short pull-down behind 150 um of res_high_po, gain still lost 1 and 2 of 40 samples at
+  ff_1v62_70c_rh.
+:Cause: source stepping passes supplies of 0.3 to 0.55 V, where the new blocks' logic levels
+  are not clean (pren at 0.22 to 0.37 V, the buffer's switch gate at 0.29 to 0.35 V) and half
+  enable the buffer. Newton then diverges across the whole chain at that step. Which samples
+  fail changes with every edit, so it is not a single device.
+:Attempts: 1 TOhm shunts on every node (option rshunt) and a smaller gmin each saved some
+  samples and lost others. gmin stepping ahead of source stepping saved the failing points,
+  but it roughly doubles the time of a sample, and as a retry on the failed points alone it
+  leaves ngspice's error line in the log, which voids the run.
+:Fix: not found in this change. Both blocks were taken out, and the landed buffer, with which
+  all 480 mismatch runs converge, is back. The class-AB buffer, its loop bench and the start-up
+  path wait for a design whose enable is held off by construction at any supply, for example a
+  supply-good signal gating the switches.
+
 Lead capacitors across RF worth a few degrees
 ---------------------------------------------
 
@@ -428,13 +450,15 @@ Start-up path for vicm
   small-signal rows would be measured at a wrong point or not at all. A path that has no effect
   at DC (switches that tie the inputs to vicm, charge current from a boost output of the replica
   amplifier while it saturates, and an RC hold of at least 0.7 ms) is the next thing to try.
-:Fix: the path that the analysis points to, built as circuits/diam_start.spice. A comparator
-  senses vicm against vdd/8, and through a capacitor it restarts a timer that holds the
-  precharge for 1.15 to 1.20 ms, and restarts it again while vicm stays low. At every DC point
-  the timer node sits at vss and the path is idle. With the class-AB buffer of
-  circuits/diam_pre.spice, low_state reads 2.3 to 1265.5 us at the four corners (extracted core,
-  schematic runs in scratch before the final CI run), with both inputs within 5 mV of vicm.
-  The notes below are the failures met on the way.
+:Attempt 5: the path that the analysis points to. A comparator sensed vicm against vdd/8, and
+  through a capacitor it restarted a timer that held the precharge for 1.15 to 1.20 ms, and
+  restarted it again while vicm stayed low. At every DC point the timer node sat at vss and the
+  path was idle. With the class-AB buffer below, low_state read 2.3 to 1265.5 us at the four
+  corners (extracted core), with both inputs within 5 mV of vicm, the detector sat 168 mV or
+  more above its threshold at the operating point, and during a tone at twice full scale the
+  timer stayed under 0.1 mV. The notes below are the failures met on the way, and the last of
+  them took the path out again.
+:Fix: none yet. low_state stays in signoff/pending with 2500 us.
 
 Start-up timer cut short
 ------------------------

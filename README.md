@@ -232,20 +232,36 @@ Magic's full rules, and matches its schematic in Netgen.
 | block | file | job |
 |---|---|---|
 | diam_gm_core | circuits/diam_gm_core.spice | drawn: FVF pair and cascodes, M2, M3, M4, R1 ladder with force and sense switches, FVF compensation |
-| diam_gm_bias | circuits/diam_gm_bias.spice | envelope-scaled top sources and feeds, M1 sinks, cancel sources, switch inverters, input bias, vicm replica and its precharge buffer |
+| diam_gm_bias | circuits/diam_gm_bias.spice | envelope-scaled top sources and feeds, M1 sinks, cancel sources, switch inverters, input bias and vicm replica |
+| diam_pre | circuits/diam_pre.spice | precharge buffer: PMOS-pair first stage and a 1:10 PMOS mirror, tying both inputs to vicm while pre is high |
 | diam_env | circuits/diam_env.spice | replica-difference rectifier, peak detector on a MIM hold capacitor, decay sink from vbn, boost current (clamped, forced by tmode) |
 | diam_cmfb | circuits/diam_cmfb.spice | five-transistor OTA and correction sources on the summing nodes |
 | diam_oa | circuits/diam_oa.spice | two-stage fully differential Miller amplifier, class-AB output, RF, output CMFB, vcm |
 | diam_tmux | circuits/diam_tmux.spice | PMOS follower on env and transmission gates to atest |
 | diam_ctrl | logic/diam_ctrl.sv | gain decode, tm synchroniser, reset synchroniser, pre |
 
-circuits/diam_gm.spice joins the two transconductor leaves, closing the FVF loop (y to yg) with a
-wire-load estimate, and circuits/diam_core.spice wires the blocks and holds the master bias diode. The benches in
+circuits/diam_gm.spice joins the transconductor's leaves (core, bias and precharge buffer),
+closing the FVF loop (y to yg) with a wire-load estimate, and circuits/diam_core.spice wires the blocks and holds the master bias diode. The benches in
 benches/ include it with the test fixture of benches/include/fixture.inc: two 1 kOhm sources
 through 100 nF, 5 pF and 65 kOhm to 0.45·vdd on each output, 1 uA sourced into ibias, vdd
 through 1 Ohm and clk through 50 Ohm with 2 ns edges. Transient benches run the logic as its own
 RTL through ngspice's d_cosim and Icarus; small-signal benches drive sel, tmode and pre from
 sources.
+
+## Start-up
+
+The inputs sit behind 100 nF coupling capacitors, so they must be charged to vicm before the
+chain can work. While rst_n is low the logic holds pre high, and the precharge buffer
+(diam_pre) ties both inputs to its output, which follows vicm. Its PMOS-pair first stage drives
+an NMOS common-source device into a 1:10 PMOS mirror, so it sources up to about a milliamp and
+can stop once the inputs reach vicm, but it sinks only 1 uA. Inputs left above vicm are
+therefore not pulled down within the reset (precharge_pulldown, pending).
+
+The chain also has a second DC state with vicm and the summing nodes near vss. With pre low it
+takes about 0.2 s to leave it, because vicm can only climb through the replica amplifier's
+0.5 uA (low_state, pending). A class-AB buffer and a start-up path that met both rows were
+built and taken out again, because they cost the .op of the mismatch benches at low supplies
+during source stepping (doc/failures.rst).
 
 ## Tools
 
