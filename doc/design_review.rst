@@ -375,7 +375,8 @@ built by the change after the halved level, and their rows give what it measured
      - misses the CI aim
      - H4's levers, and a 5 us maximum step in atest, power_up and power_up_slow, whose
        figures read as with 1 us at tt_1v80_27c (tm_settle and chain gained nothing from it).
-       .ci/run prints the time of each phase, and the README gives the last run's.
+       .ci/run prints the time of each phase. On commit 18f0298 it took 1282 s (21.4 minutes) on
+       8 cores: build and tests 24 s, diam 1231 s (faults 62 s), diam_gm 27 s.
      - .ci/run prints its time
    * - G3
      - Thin margins at met rows: thd -62.0 dB at ss_1v62_0c, the worst mismatch gain

@@ -33,16 +33,16 @@ pin for the production tester.
 
 The transconductor core (diam_gm_core) is drawn and simulated as its Magic extraction with
 capacitance; every other block is its schematic with estimated wire loads. Every figure below is
-from `.ci/run` on commit 2dcd697 in a clean clone beside a copy of shared/, with an empty HOME
-(reports under build/signoff there, not kept). Its circuits and benches are those of this
-commit. It exited 0, with diam SIGNOFF OPEN (low_state is the one row that fails, and it stands
-in signoff/pending) and diam_gm SIGNOFF PASS. It took 2033 s on this machine's 8 cores with
-nothing else running, 209 core-minutes of processor time: the diam rows 1402 s, its three
-planted faults 583 s, and the build, tests and diam_gm's sign-off the rest. On 2 cores it would
-take at least 104 minutes; that was not run. An earlier `.ci/run` on commit c1ef24d, with the
-same circuits and benches, printed the same values.csv figure for figure. Mismatch rows are the
-worst of 40 fixed-seed samples. A bold figure misses its limit and stands
-in signoff/pending.
+from `.ci/run` on commit 18f0298 in a clean clone beside a copy of shared/, with an empty HOME
+(reports under build/signoff there, not kept). It exited 0, with diam SIGNOFF OPEN (low_state
+is the one row that fails, and it stands in signoff/pending) and diam_gm SIGNOFF PASS. It took
+1282 s on this machine's 8 cores with nothing else running: tools, build and tests 24 s, the
+diam sign-off 1231 s (its rows 1169 s and its planted faults 62 s) and diam_gm's sign-off 27 s.
+The run before it, with the class-AB precharge buffer and the start-up path, took 1820 s and
+failed on mismatch operating points (doc/failures.rst). Moving the precharge buffer into its own
+block changed the order in which mismatch is drawn, so the mismatch figures differ from those
+of earlier runs. Mismatch rows are the worst of 40 fixed-seed samples. A bold figure misses its
+limit and stands in signoff/pending.
 
 | row | figure | limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_70c | ff_1v62_70c_rh |
 |---|---|---|---|---|---|---|
@@ -51,17 +51,17 @@ in signoff/pending.
 | thd | 3 dB, 1.6 Vpp out, dB | ≤ -60 | -70.6 | -67.8 | -67.8 | -75.7 |
 | gain_idle | worst gain error, idle bias, dB | ±0.25 | -0.048 | -0.036 | -0.093 | -0.130 |
 | gain_full | worst gain error, full bias, dB | ±0.25 | 0.035 | 0.045 | 0.025 | 0.030 |
-| gain_mc | worst of 40 mismatch samples, dB | ±0.3 | -0.144 | -0.135 | -0.188 | -0.255 |
-| psrr | lowest of 40 samples, tmode 0 and 1, dB | ≥ 50 | 74.7 | 72.4 | 76.3 | 74.0 |
-| offset_mc | largest of 40 samples, tmode 0 and 1, mV | ±40 | -14.8 | -16.5 | -13.3 | -16.0 |
+| gain_mc | worst of 40 mismatch samples, dB | ±0.3 | -0.142 | -0.133 | -0.182 | -0.236 |
+| psrr | lowest of 40 samples, tmode 0 and 1, dB | ≥ 50 | 75.8 | 74.0 | 77.9 | 75.1 |
+| offset_mc | largest of 40 samples, tmode 0 and 1, mV | ±40 | -17.9 | -19.4 | -16.2 | -19.1 |
 | tm_settle | deviation from final gain 200 us after tm, dB | ≤ 0.1 | 0 | 0 | 0.0001 | 0 |
 | idle_current | supply current at idle, uA | ≤ 130 (tt) | 52.6 | | | |
 | decay | added bias to 37% after a burst, ms | 5 to 20 | 8.84 | 9.33 | 8.71 | 10.94 |
-| startup | settled after power-up, us | ≤ 2000 | 170 | 123 | 295 | 302 |
+| startup | settled after power-up, us | ≤ 2000 | 173 | 127 | 298 | 302 |
 | stb_oa_dm | output amplifier, differential, deg | ≥ 45 | 71.6 | 70.6 | 71.6 | 79.7 |
 | stb_oa_cm | output amplifier, common mode, deg | ≥ 45 | 63.1 | 63.9 | 62.3 | 69.7 |
 | stb_cmfb | summing-node common-mode loop, deg | ≥ 45 | 95.4 | 96.5 | 96.3 | 96.3 |
-| stb_fvf | FVF loop, worst setting and bias, deg | ≥ 45 | 59.4 | 59.4 | 58.9 | 59.2 |
+| stb_fvf | FVF loop, worst setting and bias, deg | ≥ 45 | 59.3 | 59.4 | 58.9 | 59.2 |
 | model_noise | model against the chain's .noise, dB | ±1 | 0.032 | 0.020 | 0.040 | 0.032 |
 | speech_current (stretch) | model current on speech over test-mode current | ≤ 0.6 | 0.420 | 0.398 | 0.448 | 0.427 |
 | logic_bench | failures and unknown outputs in Icarus | 0 | 0 | | | |
@@ -79,19 +79,25 @@ in signoff/pending.
 The logic and flow rows are judged at tt_1v80_27c alone, because the logic's testbench has no
 analog corner and the flow times its own slow and fast corners. A zero for startup_slow means
 that the chain had settled before the ramp ended. The planted faults are all caught in the same
-run: diam_env's test-mode clamp with its gate on vss fails tm_current, its decay sink drawn as
-one unit fails decay (4.73 ms at tt_1v80_27c), the tm synchroniser cut to one stage fails
-logic_bench, and a missing via on one of R1's taps fails LVS in diam_gm.toml.
+run: the M1 drain sinks drawn with a tenth of their degeneration fail noise (7.45 uVrms at
+tt_1v80_27c on a patched copy, and the model's transconductor noise term moves from 5.04 to
+7.03 uVrms; signoff sim runs on a patched copy, extracted core, not kept), the summing-node common-mode OTA without its dominant-pole capacitor fails
+stb_cmfb (29.6 to 40.1 degrees), the tm synchroniser cut to one stage fails logic_bench, and a
+missing via on one of R1's taps fails LVS in diam_gm.toml.
 
 One row is missed. low_state reads the whole run because vicm recovers from vss through its
-replica amplifier's 0.5 uA into the coupling capacitors, about 0.2 s. Four attempts at a
-start-up path are in doc/failures.rst, and the path that the plan now gives (a vicm-low detector
-firing a one-shot) is not built yet. The noise row, missed at ff_1v62_70c_rh at the first
-impedance level (7.53 uVrms), is met since the ladder was halved (doc/noise.rst). The design
-aims at tighter figures than the limits at every corner and crossing: noise at most 6.5 uVrms
-on the extracted core, thd at most -63 dB, each mismatch gain within ±0.27 dB, idle and
-full-bias gain within ±0.2 dB and every loop at 50 degrees or more. All of them are met here,
-and the thinnest is gain_mc at ff_1v62_70c_rh (0.015 dB inside ±0.27 dB). The 16 crossings are
+replica amplifier's 0.5 uA into the coupling capacitors, about 0.2 s. A start-up path of the
+plan's kind met it at every corner, and a class-AB precharge buffer met precharge_pulldown and
+its loop bench, but together they cost the .op of the mismatch benches, and the buffer alone
+still lost 1 to 2 of 40 samples at ff_1v62_70c_rh, so both were taken out (doc/failures.rst). precharge_pulldown is the make target `precharge-pulldown` for
+now, because on the landed buffer its run lasts more than 7 minutes a corner; it was started at
+tt_1v80_27c in this change and stopped before it ended, so it has no figure yet. The noise row,
+missed at ff_1v62_70c_rh at the first impedance level (7.53 uVrms), is met since the ladder was
+halved (doc/noise.rst). The design aims at tighter figures than the limits at every corner and
+crossing: noise at most 6.5 uVrms on the extracted core, thd at most -63 dB, each mismatch gain
+within ±0.27 dB, idle and full-bias gain within ±0.2 dB and every loop at 50 degrees or more.
+All of them are met here, and the thinnest is gain_mc at ff_1v62_70c_rh (0.034 dB inside
+±0.27 dB). The 16 crossings, run on commit eda4d9f before the mismatch draws moved, are
 in doc/crossings.rst.
 
 Idle supply current by block at tt_1v80_27c, from benches/blocks/idle_split.sp on commit
