@@ -159,8 +159,8 @@ where a case was wrong, the reason is given.
      - A class-AB buffer (a folded two-stage amplifier with a translinear output, sensing inp
        and with an NMOS pair for a high vicm) met precharge_pulldown at every corner (0.69 mV
        at worst, extracted core), but it cost the .op of gain in mismatch samples
-       (doc/failures.rst) and was taken out. The row runs on the landed buffer and stands in
-       signoff/pending.
+       (doc/failures.rst) and was taken out. On the landed buffer the bench is the make target
+       precharge-pulldown, and the row stands in signoff/pending.
      - precharge_pulldown at every corner (pending)
    * - D3
      - The precharge buffer's stability is not shown: no loop bench covers it.

@@ -300,6 +300,7 @@ Set up and test a fresh clone:
 | `make tester CORNER=...` | the production procedure in test mode at one corner, with its pass/fail sheet |
 | `make datasheet` | doc/datasheet.md and its curves, from the last sign-off (run first if missing), the curve benches, the tester and the model |
 | `make crossings` | the short benches at the 16 crossings of process, supply, temperature and resistor corner, and the mismatch set at the eight 1.62 V ones, into doc/crossings.rst |
+| `make precharge-pulldown` | the precharge from inputs started at vdd and at vss, at the four corners, outside CI because it runs for minutes a corner on the landed buffer |
 | `make noise-split CORNER=...` | noise by device group and idle current by block at one corner |
 | `make signoff` | `signoff run` on signoff/diam.toml and signoff/diam_gm.toml |
 | `make clean` | removes build/ |
