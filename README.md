@@ -215,10 +215,11 @@ doc/datasheet.md is built by `make datasheet` from the last sign-off's table
 (build/signoff/diam/spec/values.csv), curve runs at tt_1v80_27c
 (benches/datasheet/diam_datasheet.toml), the tester's sheet and the model fitted at
 tt_1v80_27c. Its curves are gain against frequency, input noise density, THD against output
-level, supply current on the speech envelope, and the drawn core. The committed datasheet has
-not been rebuilt since the ladder was halved: its table, curves and tester sheet are still
-those of the sign-off of 9999750 at the first impedance level, and only its picture of the
-drawn core is the new one.
+level, supply current on the speech envelope, and the drawn core. The committed datasheet was
+built in the clean clone of the `.ci/run` on commit 18f0298, from that run's sign-off, with
+`make model` run there after it; its pending list is the one committed after that run, whose
+text was corrected but whose rows are the same. The curves and the tester sheet are schematic
+runs with the extracted core.
 
 ## Layout
 
