@@ -96,7 +96,7 @@ crossings: logic gds
 		build/crossings/psrr.* > doc/crossings.rst
 
 # the precharge pull-down from both rails at the four corners; too long for CI on the landed
-# buffer; the README records its last results, misses included
+# buffer; its results go into the README, misses included
 precharge-pulldown: logic gds
 	-signoff sim benches/blocks/diam_blocks.toml precharge_pulldown --corner $(call commas,$(MODEL_CORNERS)) \
 		--samples 0 -j 4 --out build/precharge_pulldown | tee build/precharge_pulldown.txt

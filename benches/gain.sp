@@ -51,7 +51,6 @@ foreach tm 0 1
       set failed = 1
     end
 
-
     let ratio = (v(outp) - v(outn)) / (v(inp) - v(inn))
     let gain = db(ratio)
     let phase = 180 / pi * ph(ratio)
@@ -73,17 +72,16 @@ foreach tm 0 1
 end
 
 * no figure unless all ten points were found in the intended state
-if $failed = 1
-  quit
+if $failed = 0
+  let idle = $err_idle
+  let full = $err_full
+  let both = idle
+  if abs(full) > abs(idle)
+    let both = full
+  end
+  echo "err_idle_db = $&idle"
+  echo "err_full_db = $&full"
+  echo "err_db = $&both"
 end
-let idle = $err_idle
-let full = $err_full
-let both = idle
-if abs(full) > abs(idle)
-  let both = full
-end
-echo "err_idle_db = $&idle"
-echo "err_full_db = $&full"
-echo "err_db = $&both"
 .endc
 .end
