@@ -11,7 +11,7 @@ XMIVN tmodeb tmode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 XMLD follow tmodeb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS follower in its own well, weak inversion
-* lvt keeps the shift near 0.5 V, so follow has headroom at full-scale env
+* lvt keeps the shift low, so follow has headroom at full-scale env
 XMF vss env follow follow sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * follower to atest in test mode

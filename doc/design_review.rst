@@ -444,3 +444,21 @@ built by the change after the halved level, and their rows give what it measured
        was swept again and moved to 7/15, which raised the worst thd over the corners and
        crossings from -63.3 to -66.4 dB (doc/failures.rst).
      - thd at every corner; doc/crossings.rst
+
+Datasheet statements
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The datasheet gave no DC level for the source and a fixed 0.68 V atest shift.
+     - misleads a user
+     - The source must sit at or below vicm, and a tester reads atest from its own idle level.
+     - doc/datasheet.md

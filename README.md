@@ -90,8 +90,9 @@ replica amplifier's 0.5 uA into the coupling capacitors, about 0.2 s. A start-up
 plan's kind met it at every corner, and a class-AB precharge buffer met precharge_pulldown and
 its loop bench, but together they cost the .op of the mismatch benches, and the buffer alone
 still lost 1 to 2 of 40 samples at ff_1v62_70c_rh, so both were taken out (doc/failures.rst). precharge_pulldown is the make target `precharge-pulldown` for
-now, because on the landed buffer its run lasts more than 7 minutes a corner; it was started at
-tt_1v80_27c in this change and stopped before it ended, so it has no figure yet. The noise row,
+now, because on the landed buffer its run lasts more than 7 minutes a corner; its run at
+tt_1v80_27c was stopped before it ended, and the row fails with a source biased above vicm
+(Start-up below). The noise row,
 missed at ff_1v62_70c_rh at the first impedance level (7.53 uVrms), is met since the ladder was
 halved (doc/noise.rst). The design aims at tighter figures than the limits at every corner and
 crossing: noise at most 6.5 uVrms on the extracted core, thd at most -63 dB, each mismatch gain
@@ -250,7 +251,7 @@ Magic's full rules, and matches its schematic in Netgen.
 circuits/diam_gm.spice joins the transconductor's leaves (core, bias and precharge buffer),
 closing the FVF loop (y to yg) with a wire-load estimate, and circuits/diam_core.spice wires the blocks and holds the master bias diode. The benches in
 benches/ include it with the test fixture of benches/include/fixture.inc: two 1 kOhm sources
-through 100 nF, 5 pF and 65 kOhm to 0.45·vdd on each output, 1 uA sourced into ibias, vdd
+at 0 V DC through 100 nF, 5 pF and 65 kOhm to 0.45·vdd on each output, 1 uA sourced into ibias, vdd
 through 1 Ohm and clk through 50 Ohm with 2 ns edges. Transient benches run the logic as its own
 RTL through ngspice's d_cosim and Icarus; small-signal benches drive sel, tmode and pre from
 sources.
@@ -261,8 +262,10 @@ The inputs sit behind 100 nF coupling capacitors, so they must be charged to vic
 chain can work. While rst_n is low the logic holds pre high, and the precharge buffer
 (diam_pre) ties both inputs to its output, which follows vicm. Its PMOS-pair first stage drives
 an NMOS common-source device into a 1:10 PMOS mirror, so it sources up to about a milliamp and
-can stop once the inputs reach vicm, but it sinks only 1 uA. Inputs left above vicm are
-therefore not pulled down within the reset (precharge_pulldown, pending).
+can stop once the inputs reach vicm, but it sinks only 1 uA, so a source biased above vicm,
+such as a buffer at half the supply, leaves both inputs above vicm when the reset ends, and
+gain and THD fail until they discharge through the input bias resistors (precharge_pulldown,
+pending).
 
 The chain also has a second DC state with vicm and the summing nodes near vss. With pre low it
 takes about 0.2 s to leave it, because vicm can only climb through the replica amplifier's

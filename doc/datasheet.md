@@ -50,7 +50,7 @@ Its results are from the sign-off run `signoff run signoff/diam.toml` at commit 
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | 0 to 70 C |
-| source | 1 kOhm per side, through 100 nF per side |
+| source | 1 kOhm per side, through 100 nF per side, at a DC level at or below vicm (0 V in every bench) |
 | load | 5 pF to vss and 65 kOhm to 0.45·vdd per output |
 | full scale | 1.6 Vpp differential output |
 | bias | 1 uA into ibias from a supply of its own |
@@ -158,7 +158,10 @@ extraction with capacitance.
 With tm asserted (synchronised by two flops on clk), the envelope loop's boost output is switched
 off and a clamp holds the transconductor's bias at its full-bias current, so the gain and the
 distortion no longer depend on the envelope. atest then follows the envelope node through a PMOS
-follower, which shifts it up by about 0.68 V. In normal mode atest is held at vss.
+follower, which shifts it up by about 0.68 V at tt_1v80_27c (benches/blocks/tmux_follow.sp on
+the schematic). The shift moves with process and temperature, so a tester reads the envelope as
+the change of atest from its own idle level, not by subtracting a fixed shift. In normal mode
+atest is held at vss.
 
 `make tester` runs the procedure on the chain in transient at one corner (tt_1v80_27c unless
 CORNER= is given): read the idle current in normal mode, assert tm, wait 200 us, fit the gain at
@@ -187,7 +190,7 @@ TESTER PASS
 These items are open in signoff/pending at the time of this datasheet:
 
 - diam:spec:low_state: 2500 us at every corner (the whole run): with pre low, vicm recovers from the low state through the replica error amplifier's 0.5 uA into the 200 nF of coupling capacitors, about 0.2 s. A start-up path with no effect at any DC point (a vicm-low comparator restarting, through a capacitor, a timer that held the precharge for 1.15 to 1.20 ms) met it at every corner on the extracted core (2.3 to 1265.5 us), but with it and the class-AB precharge buffer the .op of gain, psrr and offset failed in 6 to 12 of 40 mismatch samples at tt_1v80_27c, ff_1v98_70c and ff_1v62_70c_rh in the CI run, so it was taken out (doc/failures.rst)
-- precharge_pulldown: the landed precharge buffer sinks about 1 uA, so inputs started at vdd are not pulled down to vicm within the reset. A class-AB buffer met the row at every corner (0.08 to 0.69 mV, extracted core) but left the .op of gain unfound in 1 to 2 of 40 mismatch samples at ff_1v62_70c_rh, so it was taken out (doc/failures.rst). On the landed buffer the bench runs for more than 7 minutes a corner, so it is the make target precharge-pulldown, outside CI; a run at tt_1v80_27c was stopped before it ended, so it has no figure yet
+- precharge_pulldown: the landed precharge buffer sinks only about 1 uA, so a source biased above vicm, such as a buffer at half the supply, leaves both inputs above vicm when the reset ends, and gain and THD fail until they discharge through the input bias resistors. Inputs started at vdd are not pulled down within the reset either. A class-AB buffer met the row at every corner (0.08 to 0.69 mV, extracted core) but left the .op of gain unfound in 1 to 2 of 40 mismatch samples at ff_1v62_70c_rh, so it was taken out (doc/failures.rst). On the landed buffer the bench runs for more than 7 minutes a corner, so it is the make target precharge-pulldown, outside CI, and its run at tt_1v80_27c was stopped before it ended
 - stb_precharge: the loop bench was built for the class-AB buffer (97.2 degrees or more at every corner, both branches, end and start of the charge) and left with it; the landed buffer has no loop bench
 - startup_margin: the start-up path's detector margin at the operating point (168 mV or more at every corner with the path above) is not shown, because the path is not in the design
 - startup_overload: the start-up path's quiet during a tone at twice full scale (under 0.1 mV at every corner with the path above) is not shown, because the path is not in the design
