@@ -458,7 +458,7 @@ Datasheet statements
      - Fix or reason for none
      - Covered by
    * - L1
-     - The datasheet gave no DC level for the source and a fixed 0.68 V atest shift.
+     - The datasheet gave no source DC level and a fixed 0.68 V atest shift.
      - misleads a user
-     - The source must sit at or below vicm, and a tester reads atest from its own idle level.
-     - doc/datasheet.md
+     - The source sits at or below vicm, and atest is read from its idle level.
+     - tmux_follow at tt_1v80_27c by hand, and precharge_pulldown (pending)
